@@ -1,0 +1,125 @@
+* startup.sp -- bias and block currents after a 10 ns supply ramp
+*----------------------------------------------------------------------------
+* Supply ramp from the off state, input on and input absent
+*----------------------------------------------------------------------------
+.include spice/passives.sp
+.include spice/tripler.sp
+
+.param fin  = 9e9
+.param ampl = 0.4472
+.param vzero = {vdd}
+
+*------------------------------------------------------------ supply
+* vzero holds the supply at vdd for the reference runs, and is set to 0
+* for the ramps, which start from zero on every node (uic).
+vsup    vsup 0     dc {vdd} pwl(0 {vzero} 10n {vdd})
+rsup    vsup vcc   0.1
+
+*------------------------------------------------------------ input
+vinp    sp   0     sin(0  {ampl} {fin})
+vinn    sn   0     sin(0 {-ampl} {fin})
+rinp    sp   inp   50
+rinn    sn   inn   50
+
+*------------------------------------------------------------ load
+rload   outp outn  100
+
+xdut    inp inn outp outn vcc 0   tripler
+
+vfin    fmark 0    {fin}
+
+*------------------------------------------------------------ on-state guess
+.nodeset v(xdut.xbias.vb)=0.8 v(xdut.xbias.pcore)={vdd-0.7} v(xdut.xbias.pout)={vdd-0.7}
+
+.options method=gear reltol=1e-4
+
+.control
+* reset clears the save list, so it is set again before every run
+set probes = ( v(fmark) @q.xdut.xbias.xq1.qnpn13g2[ic] @n.xdut.xbias.xmp_ibuf.nsg13_hv_pmos[ids] @n.xdut.xbias.xmp_idbl.nsg13_hv_pmos[ids] @n.xdut.xbias.xmp_iquad.nsg13_hv_pmos[ids] @n.xdut.xbias.xmp_iout.nsg13_hv_pmos[ids] @n.xdut.xin.xmsp.nsg13_lv_nmos[ids] @n.xdut.xin.xmsn.nsg13_lv_nmos[ids] @q.xdut.xdbl.xqr.qnpn13g2[ic] @q.xdut.xdbl.xq1.qnpn13g2[ic] @q.xdut.xdbl.xq2.qnpn13g2[ic] @n.xdut.xquad.xmt.nsg13_lv_nmos[ids] @n.xdut.xout.xmt1.nsg13_lv_nmos[ids] @n.xdut.xout.xmt2.nsg13_lv_nmos[ids] )
+save $probes
+
+*------------------------------------------------------------ reference
+op
+let rcore = @q.xdut.xbias.xq1.qnpn13g2[ic]
+let rbuf  = abs(@n.xdut.xbias.xmp_ibuf.nsg13_hv_pmos[ids])
+let rdbl  = abs(@n.xdut.xbias.xmp_idbl.nsg13_hv_pmos[ids])
+let rquad = abs(@n.xdut.xbias.xmp_iquad.nsg13_hv_pmos[ids])
+let rout  = abs(@n.xdut.xbias.xmp_iout.nsg13_hv_pmos[ids])
+let rsp   = @n.xdut.xin.xmsp.nsg13_lv_nmos[ids]
+let rsn   = @n.xdut.xin.xmsn.nsg13_lv_nmos[ids]
+let rrep  = @q.xdut.xdbl.xqr.qnpn13g2[ic]
+let rpair = @q.xdut.xdbl.xq1.qnpn13g2[ic] + @q.xdut.xdbl.xq2.qnpn13g2[ic]
+let rtq   = @n.xdut.xquad.xmt.nsg13_lv_nmos[ids]
+let rto   = @n.xdut.xout.xmt1.nsg13_lv_nmos[ids] + @n.xdut.xout.xmt2.nsg13_lv_nmos[ids]
+
+*------------------------------------------------------------ reference, input on
+* The drive moves some currents off their DC values (the doubler's base
+* current is taken from its replica), so the final value with the input on
+* is the driven state reached from the on-state, read over its last 10 ns.
+tran 4p 40n 0 4p
+let fin       = v(fmark)
+let i_core    = @q.xdut.xbias.xq1.qnpn13g2[ic]
+let i_buf     = abs(@n.xdut.xbias.xmp_ibuf.nsg13_hv_pmos[ids])
+let i_dbl     = abs(@n.xdut.xbias.xmp_idbl.nsg13_hv_pmos[ids])
+let i_quad    = abs(@n.xdut.xbias.xmp_iquad.nsg13_hv_pmos[ids])
+let i_out     = abs(@n.xdut.xbias.xmp_iout.nsg13_hv_pmos[ids])
+let i_sinkp   = @n.xdut.xin.xmsp.nsg13_lv_nmos[ids]
+let i_sinkn   = @n.xdut.xin.xmsn.nsg13_lv_nmos[ids]
+let i_replica = @q.xdut.xdbl.xqr.qnpn13g2[ic]
+let i_tailq   = @n.xdut.xquad.xmt.nsg13_lv_nmos[ids]
+let i_tailo   = @n.xdut.xout.xmt1.nsg13_lv_nmos[ids] + @n.xdut.xout.xmt2.nsg13_lv_nmos[ids]
+set wr_singlescale
+set wr_vecnames
+wrdata startup_ref.dat fin i_core i_buf i_dbl i_quad i_out i_sinkp i_sinkn i_replica i_tailq i_tailo
+
+*------------------------------------------------------------ ramp, input on
+alterparam vzero = 0
+reset
+save $probes
+tran 4p 60n 0 4p uic
+let fin       = v(fmark)
+let i_core    = @q.xdut.xbias.xq1.qnpn13g2[ic]
+let i_buf     = abs(@n.xdut.xbias.xmp_ibuf.nsg13_hv_pmos[ids])
+let i_dbl     = abs(@n.xdut.xbias.xmp_idbl.nsg13_hv_pmos[ids])
+let i_quad    = abs(@n.xdut.xbias.xmp_iquad.nsg13_hv_pmos[ids])
+let i_out     = abs(@n.xdut.xbias.xmp_iout.nsg13_hv_pmos[ids])
+let i_sinkp   = @n.xdut.xin.xmsp.nsg13_lv_nmos[ids]
+let i_sinkn   = @n.xdut.xin.xmsn.nsg13_lv_nmos[ids]
+let i_replica = @q.xdut.xdbl.xqr.qnpn13g2[ic]
+let i_tailq   = @n.xdut.xquad.xmt.nsg13_lv_nmos[ids]
+let i_tailo   = @n.xdut.xout.xmt1.nsg13_lv_nmos[ids] + @n.xdut.xout.xmt2.nsg13_lv_nmos[ids]
+wrdata startup_on.dat fin i_core i_buf i_dbl i_quad i_out i_sinkp i_sinkn i_replica i_tailq i_tailo
+
+*------------------------------------------------------------ ramp, input absent
+* With the sources at 0 V the doubler pair idles at its own bias, so its
+* collector current is held to the operating point as well.
+alterparam ampl = 0
+reset
+save $probes
+tran 20p 60n 0 20p uic
+let fin       = v(fmark)
+let i_core    = @q.xdut.xbias.xq1.qnpn13g2[ic]
+let i_buf     = abs(@n.xdut.xbias.xmp_ibuf.nsg13_hv_pmos[ids])
+let i_dbl     = abs(@n.xdut.xbias.xmp_idbl.nsg13_hv_pmos[ids])
+let i_quad    = abs(@n.xdut.xbias.xmp_iquad.nsg13_hv_pmos[ids])
+let i_out     = abs(@n.xdut.xbias.xmp_iout.nsg13_hv_pmos[ids])
+let i_sinkp   = @n.xdut.xin.xmsp.nsg13_lv_nmos[ids]
+let i_sinkn   = @n.xdut.xin.xmsn.nsg13_lv_nmos[ids]
+let i_replica = @q.xdut.xdbl.xqr.qnpn13g2[ic]
+let i_pair    = @q.xdut.xdbl.xq1.qnpn13g2[ic] + @q.xdut.xdbl.xq2.qnpn13g2[ic]
+let i_tailq   = @n.xdut.xquad.xmt.nsg13_lv_nmos[ids]
+let i_tailo   = @n.xdut.xout.xmt1.nsg13_lv_nmos[ids] + @n.xdut.xout.xmt2.nsg13_lv_nmos[ids]
+let ref_core    = 0*time + op1.rcore
+let ref_buf     = 0*time + op1.rbuf
+let ref_dbl     = 0*time + op1.rdbl
+let ref_quad    = 0*time + op1.rquad
+let ref_out     = 0*time + op1.rout
+let ref_sinkp   = 0*time + op1.rsp
+let ref_sinkn   = 0*time + op1.rsn
+let ref_replica = 0*time + op1.rrep
+let ref_pair    = 0*time + op1.rpair
+let ref_tailq   = 0*time + op1.rtq
+let ref_tailo   = 0*time + op1.rto
+wrdata startup_off.dat fin i_core ref_core i_buf ref_buf i_dbl ref_dbl i_quad ref_quad i_out ref_out i_sinkp ref_sinkp i_sinkn ref_sinkn i_replica ref_replica i_pair ref_pair i_tailq ref_tailq i_tailo ref_tailo
+.endc
+.end

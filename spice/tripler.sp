@@ -1,0 +1,48 @@
+* tripler.sp
+*----------------------------------------------------------------------------
+* Self-mixing frequency tripler, top level
+*----------------------------------------------------------------------------
+.subckt tripler inp inn outp outn vcc gnd
+
+*------------------------------------------------------------ blocks
+xbias   ibuf idbl iquad iout vcc gnd                      bias
+xin     inp inn ep en ibuf vcc gnd                        inbuf
+xdbl    ep en col vfeed idbl vcc gnd                      doubler
+xquad   ep en s1 s2 ct qp qn trap iquad vcc gnd           quad
+xout    qp qn outp outn iout vcc gnd                      outbuf
+
+*------------------------------------------------------------ transformer
+* The doubler's 2f current flows in the primary. The secondary's halves
+* feed the quad's two emitter pairs in antiphase, and its centre tap
+* carries the quad's own tail current.
+xxfmr   col vfeed s1 ct s2   xfmr  lp=0.6n ls=0.6n f0=18e9
+
+*------------------------------------------------------------ quad load
+* The trap coil and the quad's 0.62 pF resonate at f across the load, and
+* above f the trap is the main inductance of the 27 GHz tank.
+xlqp    qp vcc    coil  l=3n    f0=27e9
+xlqn    qn vcc    coil  l=3n    f0=27e9
+xltrap  qp trap   coil  l=0.5n  f0=9e9
+
+*------------------------------------------------------------ output tank
+xlop    outp vcc  coil  l=0.5n  f0=27e9
+xlon    outn vcc  coil  l=0.5n  f0=27e9
+
+*------------------------------------------------------------ wire loads
+* Estimates for the routing between blocks, until the core is drawn.
+cwep    ep    gnd  15f
+cwen    en    gnd  15f
+cwcol   col   gnd  10f
+cws1    s1    gnd  10f
+cws2    s2    gnd  10f
+cwct    ct    gnd  5f
+cwqp    qp    gnd  10f
+cwqn    qn    gnd  10f
+cwop    outp  gnd  10f
+cwon    outn  gnd  10f
+cwbuf   ibuf  gnd  20f
+cwdbl   idbl  gnd  20f
+cwquad  iquad gnd  20f
+cwout   iout  gnd  20f
+
+.ends tripler
