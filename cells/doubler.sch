@@ -29,7 +29,7 @@ T {replica, 100 uA sets the idle bias of the pair} 1100 -45 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R1 model=rppd spiceprefix=X body=gnd b=0 m=1 w=0.5u l=3.6u}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l9 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l10 sig_type=std_logic lab=b1}
-T {2 kohm, 1 ns with XCp so the bias settles fast} 60 155 0 0 0.2 0.2 {}
+T {2 kohm, 1 ns with Cp so the bias settles fast} 60 155 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 200 0 0 {name=R2 model=rppd spiceprefix=X body=gnd b=0 m=1 w=0.5u l=3.6u}
 C {devices/lab_pin.sym} 520 170 0 0 {name=l11 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 520 230 0 0 {name=l12 sig_type=std_logic lab=b2}
@@ -46,11 +46,15 @@ C {devices/lab_pin.sym} -20 400 0 0 {name=l18 sig_type=std_logic lab=b2}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l19 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l20 sig_type=std_logic lab=gnd}
 T {as Q1} 60 355 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 400 0 0 {name=Rf model=rppd spiceprefix=X body=gnd b=0 m=1 w=10u l=2.8u}
+C {sg13g2_pr/rppd.sym} 520 400 0 0 {name=Rf model=rppd spiceprefix=X body=gnd b=0 m=1 w=10u l=3.6u}
 C {devices/lab_pin.sym} 520 370 0 0 {name=l21 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 520 430 0 0 {name=l22 sig_type=std_logic lab=vfeed}
-T {80 ohm drops the collectors so VCE peaks under 1.6 V at fast_hot} 580 355 0 0 0.2 0.2 {}
+T {100 ohm drops the collectors so VCE peaks under 1.6 V at fast_hot} 580 355 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 400 0 0 {name=Cf model=cap_cmim spiceprefix=X m=1 w=36u l=36u}
 C {devices/lab_pin.sym} 1040 370 0 0 {name=l23 sig_type=std_logic lab=vfeed}
 C {devices/lab_pin.sym} 1040 430 0 0 {name=l24 sig_type=std_logic lab=gnd}
 T {2 pF returns the 2f current of the primary} 1100 355 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=Ct model=cap_cmim spiceprefix=X m=1 w=10u l=10u}
+C {devices/lab_pin.sym} 0 570 0 0 {name=l25 sig_type=std_logic lab=col}
+C {devices/lab_pin.sym} 0 630 0 0 {name=l26 sig_type=std_logic lab=gnd}
+T {150 fF tunes the primary, which sets the phase of the 2f current at the quad so that its lower sideband at f is near its smallest} 60 555 0 0 0.2 0.2 {}

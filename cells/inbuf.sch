@@ -19,7 +19,7 @@ T {2 pF keeps the coupling under 9 ohm at 8.5 GHz} 60 -45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=Cn model=cap_cmim spiceprefix=X m=1 w=36u l=36u}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l3 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l4 sig_type=std_logic lab=bn}
-T {2 pF, as XCp} 580 -45 0 0 0.2 0.2 {}
+T {2 pF, as Cp} 580 -45 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=Rp model=rppd spiceprefix=X body=gnd b=0 m=1 w=10u l=1.65u}
 C {devices/lab_pin.sym} 1040 -30 0 0 {name=l5 sig_type=std_logic lab=bp}
 C {devices/lab_pin.sym} 1040 30 0 0 {name=l6 sig_type=std_logic lab=vcc}
@@ -27,7 +27,7 @@ T {50 ohm termination to vcc, which also biases the base} 1100 -45 0 0 0.2 0.2 {
 C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=Rn model=rppd spiceprefix=X body=gnd b=0 m=1 w=10u l=1.65u}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l7 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l8 sig_type=std_logic lab=vcc}
-T {50 ohm, as XRp} 60 155 0 0 0.2 0.2 {}
+T {50 ohm, as Rp} 60 155 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 520 200 0 0 {name=Qp model=npn13G2 spiceprefix=X Nx=2}
 C {devices/lab_pin.sym} 540 170 0 1 {name=l9 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 500 200 0 0 {name=l10 sig_type=std_logic lab=bp}

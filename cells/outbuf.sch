@@ -4,19 +4,20 @@ K {}
 V {}
 S {}
 E {}
-T {Degenerated differential output buffer} -400 -500 0 0 0.3 0.3 {}
-C {devices/iopin.sym} -400 -420 0 0 {name=p1 lab=inp}
-C {devices/iopin.sym} -400 -390 0 0 {name=p2 lab=inn}
-C {devices/iopin.sym} -400 -360 0 0 {name=p3 lab=outp}
-C {devices/iopin.sym} -400 -330 0 0 {name=p4 lab=outn}
-C {devices/iopin.sym} -400 -300 0 0 {name=p5 lab=ibias}
-C {devices/iopin.sym} -400 -270 0 0 {name=p6 lab=vcc}
-C {devices/iopin.sym} -400 -240 0 0 {name=p7 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cp model=cap_cmim spiceprefix=X m=1 w=8u l=8u}
+T {Degenerated differential output buffer} -400 -560 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -400 -480 0 0 {name=p1 lab=inp}
+C {devices/iopin.sym} -400 -450 0 0 {name=p2 lab=inn}
+C {devices/iopin.sym} -400 -420 0 0 {name=p3 lab=outp}
+C {devices/iopin.sym} -400 -390 0 0 {name=p4 lab=outn}
+C {devices/iopin.sym} -400 -360 0 0 {name=p5 lab=vload}
+C {devices/iopin.sym} -400 -330 0 0 {name=p6 lab=ibias}
+C {devices/iopin.sym} -400 -300 0 0 {name=p7 lab=vcc}
+C {devices/iopin.sym} -400 -270 0 0 {name=p8 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cp model=cap_cmim spiceprefix=X m=1 w=7u l=7u}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=bp}
-T {0.1 pF against the 0.1 pF base keeps the drive in the linear range} 60 -45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=Cn model=cap_cmim spiceprefix=X m=1 w=8u l=8u}
+T {74 fF against the 0.1 pF base keeps the drive in the linear range} 60 -45 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=Cn model=cap_cmim spiceprefix=X m=1 w=7u l=7u}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l3 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l4 sig_type=std_logic lab=bn}
 T {as Cp} 580 -45 0 0 0.2 0.2 {}
@@ -80,7 +81,11 @@ C {devices/lab_pin.sym} 500 800 0 0 {name=l38 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 540 830 0 1 {name=l39 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 540 800 0 1 {name=l40 sig_type=std_logic lab=gnd}
 T {as Mt1} 580 755 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 800 0 0 {name=Cd model=cap_cmim spiceprefix=X m=1 w=60u l=60u}
+C {sg13g2_pr/rppd.sym} 1040 800 0 0 {name=Rf model=rppd spiceprefix=X body=gnd b=0 m=1 w=40u l=1.2u}
 C {devices/lab_pin.sym} 1040 770 0 0 {name=l41 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 1040 830 0 0 {name=l42 sig_type=std_logic lab=gnd}
-T {5.4 pF local supply decoupling} 1100 755 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1040 830 0 0 {name=l42 sig_type=std_logic lab=vload}
+T {10 ohm drops the load coils' feed with the PTAT tail, so VCE stays under 1.6 V at fast_hot} 1100 755 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=Cd model=cap_cmim spiceprefix=X m=1 w=60u l=60u}
+C {devices/lab_pin.sym} 0 970 0 0 {name=l43 sig_type=std_logic lab=vload}
+C {devices/lab_pin.sym} 0 1030 0 0 {name=l44 sig_type=std_logic lab=gnd}
+T {5.4 pF returns the load coils' common-mode current} 60 955 0 0 0.2 0.2 {}

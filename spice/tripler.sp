@@ -9,7 +9,7 @@ xbias   ibuf idbl iquad iout vcc gnd                      bias
 xin     inp inn ep en ibuf vcc gnd                        inbuf
 xdbl    ep en col vfeed idbl vcc gnd                      doubler
 xquad   ep en s1 s2 ct qp qn trap iquad vcc gnd           quad
-xout    qp qn outp outn iout vcc gnd                      outbuf
+xout    qp qn outp outn vfo iout vcc gnd                  outbuf
 
 *------------------------------------------------------------ transformer
 * The doubler's 2f current flows in the primary. The secondary's halves
@@ -25,8 +25,10 @@ xlqn    qn vcc    coil  l=3n    f0=27e9
 xltrap  qp trap   coil  l=0.5n  f0=9e9
 
 *------------------------------------------------------------ output tank
-xlop    outp vcc  coil  l=0.5n  f0=27e9
-xlon    outn vcc  coil  l=0.5n  f0=27e9
+* The coils are fed from vfo, which the output buffer holds below vcc by its
+* own tail current.
+xlop    outp vfo  coil  l=0.5n  f0=27e9
+xlon    outn vfo  coil  l=0.5n  f0=27e9
 
 *------------------------------------------------------------ wire loads
 * Estimates for the routing between blocks, until the core is drawn.

@@ -1,0 +1,20 @@
+# Output buffer VCE above 1.6 V at fast_hot
+
+## Symptom
+
+After the primary was tuned, the chain bench gave a peak VCE of 1.717 V on
+the output pair at fast_hot and 9.5 GHz (first whole sign-off run).
+
+## Cause
+
+The bias is PTAT, so the buffer's tail is 1.36 times its typical value at
+fast_hot, and the collectors swing above vcc on their load coils while the
+emitters follow the base drive down.
+
+## Fix
+
+The load coils are fed from vfo, an output of the buffer that sits 10 ohm
+of rppd below vcc and is bypassed by 5.4 pF. The drop follows the tail
+current, so it is largest at fast_hot (about 0.16 V) and smallest at
+slow_cold. The peak VCE of the output pair at fast_hot fell to under
+1.58 V, and the whole chain to 1.579 V at 9.5 GHz.
