@@ -4,7 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {Push-push doubler with replica bias and primary feed} -400 -500 0 0 0.3 0.3 {}
+T {doubler.sch
+Push-push doubler with replica bias and primary feed} -400 -520 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -420 0 0 {name=p1 lab=inp}
 C {devices/iopin.sym} -400 -390 0 0 {name=p2 lab=inn}
 C {devices/iopin.sym} -400 -360 0 0 {name=p3 lab=col}

@@ -4,7 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {Degenerated differential output buffer} -400 -560 0 0 0.3 0.3 {}
+T {outbuf.sch
+Degenerated differential output buffer} -400 -580 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -480 0 0 {name=p1 lab=inp}
 C {devices/iopin.sym} -400 -450 0 0 {name=p2 lab=inn}
 C {devices/iopin.sym} -400 -420 0 0 {name=p3 lab=outp}

@@ -4,7 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {Double-balanced switching quad with its tuned load} -400 -740 0 0 0.3 0.3 {}
+T {quad.sch
+Double-balanced switching quad with its tuned load} -400 -760 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -660 0 0 {name=p1 lab=lop}
 C {devices/iopin.sym} -400 -630 0 0 {name=p2 lab=lon}
 C {devices/iopin.sym} -400 -600 0 0 {name=p3 lab=ea}

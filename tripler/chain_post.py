@@ -204,18 +204,25 @@ def main(argv=None):
                         help=f"limits file holding rows hrr1 and hrr2 (default {LIMITS})")
     args = parser.parse_args(argv)
 
-    # Every figure is held back until the whole post has passed, so a failed
-    # run never leaves a partial report for the signoff to read.
+    return report("chain_post", lambda folder: post(folder, args.limits))
+
+
+def report(prog, make_lines):
+    """Print the figures for $SIGNOFF_DIR, or one error line and exit 1.
+
+    Every figure is held back until the whole post has passed, so a failed
+    run never leaves a partial report for the signoff to read.
+    """
     try:
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise PostError("SIGNOFF_DIR is not set")
-        lines = post(folder, args.limits)
+        lines = make_lines(folder)
     except PostError as error:
-        print(f"chain_post: {error}", file=sys.stderr)
+        print(f"{prog}: {error}", file=sys.stderr)
         return 1
     except Exception as error:
-        print(f"chain_post: {type(error).__name__}: {error}", file=sys.stderr)
+        print(f"{prog}: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
 
     print("\n".join(lines))

@@ -3,14 +3,13 @@
 # Start-up settling figure from the ngspice ramp runs
 # ----------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from tripler import spectrum
-from tripler.chain_post import PostError, check_chain, read_table
+from tripler.chain_post import PostError, check_chain, read_table, report
 
 ON_RUN      = "startup_on.dat"
 OFF_RUN     = "startup_off.dat"
@@ -141,20 +140,7 @@ def post(folder):
 # ---------------------------------------------------------------- command line
 
 def main():
-    try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise PostError("SIGNOFF_DIR is not set")
-        lines = post(folder)
-    except PostError as error:
-        print(f"startup_post: {error}", file=sys.stderr)
-        return 1
-    except Exception as error:
-        print(f"startup_post: {type(error).__name__}: {error}", file=sys.stderr)
-        return 1
-
-    print("\n".join(lines))
-    return 0
+    return report("startup_post", post)
 
 
 if __name__ == "__main__":
