@@ -40,7 +40,7 @@ C {devices/lab_pin.sym} 1060 170 0 1 {name=l13 sig_type=std_logic lab=col}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l14 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 1060 230 0 1 {name=l15 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1060 200 0 1 {name=l16 sig_type=std_logic lab=gnd}
-T {3x replica, about 4.5 mA under drive with B-C forward under 0.2 V} 1100 155 0 0 0.2 0.2 {}
+T {3x replica, about 5 mA for the pair under drive} 1100 155 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=3}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l17 sig_type=std_logic lab=col}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l18 sig_type=std_logic lab=b2}

@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 1060 370 0 1 {name=l19 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1020 400 0 0 {name=l20 sig_type=std_logic lab=bp}
 C {devices/lab_pin.sym} 1060 430 0 1 {name=l21 sig_type=std_logic lab=e1}
 C {devices/lab_pin.sym} 1060 400 0 1 {name=l22 sig_type=std_logic lab=gnd}
-T {6 mA at 0.75 mA an emitter, near peak fT} 1100 355 0 0 0.2 0.2 {}
+T {7.5 mA at tt, under 1 mA an emitter} 1100 355 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 600 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=8}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l23 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l24 sig_type=std_logic lab=bn}
@@ -64,28 +64,28 @@ C {sg13g2_pr/rppd.sym} 520 600 0 0 {name=Rd model=rppd spiceprefix=X body=gnd b=
 C {devices/lab_pin.sym} 520 570 0 0 {name=l27 sig_type=std_logic lab=e1}
 C {devices/lab_pin.sym} 520 630 0 0 {name=l28 sig_type=std_logic lab=e2}
 T {60 ohm degeneration keeps 2(3f)-5f mixing out of the band} 580 555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 600 0 0 {name=Md model=sg13_lv_nmos spiceprefix=X ng=2 m=1 w=10u l=0.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3p ad=1.5p ps=21.2u pd=10.6u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 600 0 0 {name=Md model=sg13_lv_nmos spiceprefix=X ng=2 m=1 w=7u l=0.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.1p ad=1.05p ps=15.2u pd=7.6u}
 C {devices/lab_pin.sym} 1060 570 0 1 {name=l29 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1020 600 0 0 {name=l30 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1060 630 0 1 {name=l31 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1060 600 0 1 {name=l32 sig_type=std_logic lab=gnd}
-T {400 uA at 0.6 V, worst 1.0 V} 1100 555 0 0 0.2 0.2 {}
+T {400 uA at tt, worst 1.0 V} 1100 555 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=Mt1 model=sg13_lv_nmos spiceprefix=X ng=30 m=1 w=150u l=0.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=24p ad=22.5p ps=169.6u pd=159u}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l33 sig_type=std_logic lab=e1}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l34 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l35 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l36 sig_type=std_logic lab=gnd}
-T {15x for 6 mA a side, worst 0.8 V} 60 755 0 0 0.2 0.2 {}
+T {21x, so the tail stays above 10 mA at slow_cold, worst 0.8 V} 60 755 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 800 0 0 {name=Mt2 model=sg13_lv_nmos spiceprefix=X ng=30 m=1 w=150u l=0.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=24p ad=22.5p ps=169.6u pd=159u}
 C {devices/lab_pin.sym} 540 770 0 1 {name=l37 sig_type=std_logic lab=e2}
 C {devices/lab_pin.sym} 500 800 0 0 {name=l38 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 540 830 0 1 {name=l39 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 540 800 0 1 {name=l40 sig_type=std_logic lab=gnd}
 T {as Mt1} 580 755 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 800 0 0 {name=Rf model=rppd spiceprefix=X body=gnd b=0 m=1 w=40u l=1.2u}
+C {sg13g2_pr/rppd.sym} 1040 800 0 0 {name=Rf model=rppd spiceprefix=X body=gnd b=0 m=1 w=40u l=1.9u}
 C {devices/lab_pin.sym} 1040 770 0 0 {name=l41 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 1040 830 0 0 {name=l42 sig_type=std_logic lab=vload}
-T {10 ohm drops the load coils' feed with the PTAT tail, so VCE stays under 1.6 V at fast_hot} 1100 755 0 0 0.2 0.2 {}
+T {14 ohm drops the load coils' feed with the PTAT tail, so VCE stays under 1.6 V at fast_hot} 1100 755 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=Cd model=cap_cmim spiceprefix=X m=1 w=60u l=60u}
 C {devices/lab_pin.sym} 0 970 0 0 {name=l43 sig_type=std_logic lab=vload}
 C {devices/lab_pin.sym} 0 1030 0 0 {name=l44 sig_type=std_logic lab=gnd}

@@ -34,8 +34,8 @@ following table.
        npn13G2 rating of 1.6 V. Avalanche current then reverses the base
        current near each peak.
      - serious
-     - The primary is fed through an 80 ohm rppd bypassed by 2 pF of
-       cap_cmim, so the collectors sit 0.3 to 0.45 V below vcc.
+     - The primary is fed through a 100 ohm rppd bypassed by 2 pF of
+       cap_cmim, so under drive the collectors sit about 0.5 V below vcc.
      - chain prints vce_max_v, held by the row vce_max (at most 1.6 V at
        every corner and frequency). Mean base current of the doubler pair
        at fast_hot: see section 2.
@@ -44,8 +44,10 @@ following table.
        to 7.7 mA in the cold, gives CG of -5.6 dB at slow_cold and
        9.5 GHz before extraction.
      - serious
-     - Nx = 8 pair with a tail of at least 10 mA at every corner. The
-       gain budget carries a slow_cold column.
+     - Nx = 8 pair with a tail of at least 10 mA at every corner (10.9 mA
+       at slow_cold, 15.1 mA at tt). The buffer is degenerated rather than
+       limiting (section 3), so its gain is set by its load and
+       degeneration. The gain budget carries a slow_cold column.
      - rows cg at every corner and frequency; the slow_cold run at
        9.5 GHz of section 2.
    * - 3
@@ -133,13 +135,13 @@ are recorded below. Each comes from the schematic.
      - Finding
    * - chain, slow_cold, 9.5 GHz
        (``signoff sim signoff/tripler.toml chain --corner slow_cold``)
-     - cg_db = -3.798 dB, hrr1_dbc = 36.071 dBc
+     - cg_db = -2.685 dB, hrr1_dbc = 39.120 dBc
      - 2 and 3
    * - chain, fast_hot, with the doubler's base currents saved
        (copies of the same decks)
      - mean base current of each doubler device +4.09 uA at 8.5 GHz,
        +4.13 uA at 9.0 GHz and +4.17 uA at 9.5 GHz, so it does not reverse
-       on average. Peak VCE on the doubler 1.557 V at 8.5 GHz.
+       on average. Peak VCE on the doubler 1.556 V at 8.5 GHz.
      - 1
    * - startup and bias_ramp with the start-up device removed (copy of the
        project with tests/faults/no_startup_device.patch)
@@ -151,7 +153,7 @@ are recorded below. Each comes from the schematic.
 3 Changes after the review
 ==========================
 
-Five changes were made while the first cut was built, each recorded with
+Six changes were made while the first cut was built, each recorded with
 its cause in doc/notes/. They are listed in the following table with the
 case that showed them.
 
@@ -179,9 +181,14 @@ case that showed them.
      - rows hrr1 at every corner and frequency
    * - With a PTAT tail at 1.36 times typical, the output pair's VCE
        reached 1.717 V at fast_hot.
-     - The load coils are fed through 10 ohm inside the output buffer,
+     - The load coils are fed through 14 ohm inside the output buffer,
        which drops most at fast_hot. The doubler's feed is 100 ohm.
      - row vce_max
+   * - The output buffer's tail copied 13 times its mirror input instead
+       of 15, and was 7.3 mA at slow_cold against the 10 mA of finding 2.
+     - The tails are 21 times the mirror input, 10.9 mA at slow_cold.
+       Supply power at tt rose to 47.3 mW.
+     - row power; startup operating points
    * - The drive moves some block currents off their DC values (the
        doubler's replica by 10 percent), so a start-up run with the input
        on can't be held to the DC operating point.

@@ -47,7 +47,7 @@ level and the passive models are hand-written SPICE.
 | inbuf | cells/inbuf.sch | MIM coupling, 50 ohm rppd terminations, emitter followers and sinks |
 | doubler | cells/doubler.sch | push-push pair, replica bias, primary feed and tuning |
 | quad | cells/quad.sch | double-balanced quad, base bias, tank load, trap capacitor, tail |
-| outbuf | cells/outbuf.sch | degenerated Nx = 8 pair, split tails, load-coil feed |
+| outbuf | cells/outbuf.sch | degenerated Nx = 8 pair, split tails (at least 10 mA), load-coil feed |
 | tripler | spice/tripler.sp | the blocks, transformer, coils, trap coil, wire loads |
 | coil, xfmr | spice/passives.sp | lumped coil and centre-tapped transformer (Q = 10) |
 
@@ -62,19 +62,19 @@ judged on the schematic for now. Each entry is the worst over 8.5, 9.0 and
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Conversion gain (dB) | at least -6 | -2.7 | -4.4 | -1.3 |
-| HRR1 (dBc) | at least 30 | 40.0 | 36.1 | 34.9 |
-| HRR2 (dBc) | at least 25 | 50.5 | 47.7 | 51.5 |
-| 3f over every other output tone (dB) | at least 10 | 28.8 | 27.2 | 23.7 |
-| Largest VCE of any npn13G2 (V) | at most 1.6 | 1.509 | 1.442 | 1.579 |
+| Conversion gain (dB) | at least -6 | -1.6 | -3.0 | -0.4 |
+| HRR1 (dBc) | at least 30 | 40.0 | 39.1 | 34.0 |
+| HRR2 (dBc) | at least 25 | 50.2 | 47.5 | 51.1 |
+| 3f over every other output tone (dB) | at least 10 | 27.5 | 30.4 | 23.0 |
+| Largest VCE of any npn13G2 (V) | at most 1.6 | 1.513 | 1.442 | 1.556 |
 | Bias-current error from 30 ns after the ramp (%) | at most 5 | 0.8 | 0.9 | 0.8 |
-| Window-to-window move of the chain figures (dB) | at most 0.2 | 0.007 | 0.016 | 0.011 |
+| Window-to-window move of the chain figures (dB) | at most 0.2 | 0.005 | 0.010 | 0.012 |
 
 The corners are tt (1.5 V, 27 C), slow_cold (ss, 1.425 V, -20 C, worst-case
 passives and HBT) and fast_hot (ff, 1.575 V, 85 C, best-case passives and
-HBT). In the same run, supply power at tt and 9 GHz is 40.7 mW against
+HBT). In the same run, supply power at tt and 9 GHz is 47.3 mW against
 50 mW, and the worst HRR1 of the 20-sample fixed-seed mismatch run at tt is
-38.2 dBc against 26 dBc. The bias block reaches its operating point after
+35.8 dBc against 26 dBc. The bias block reaches its operating point after
 a 1 ms supply ramp at every corner. The model's rows (gain flatness,
 agreement, noise floor) are not built yet and stand in signoff/pending.
 
@@ -110,8 +110,7 @@ are listed below.
 | Run | Measured | Budget |
 |---|---|---|
 | one chain run (tt, 9 GHz), CPU | 10.7 s | 90 s |
-| one startup run (tt, three transients), CPU | 77 s | 90 s |
-| whole `signoff run signoff/tripler.toml`, wall on 8 cores | 6.0 min (26.4 CPU-minutes) | |
+| one startup run (tt, three transients), CPU | 88 s | 90 s |
 | whole CI run of a clean clone, wall on 8 cores | 6.5 min (387 s) | 30 min |
 
 The planted faults are listed below. Each is a patch applied to a copy of

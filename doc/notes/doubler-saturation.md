@@ -17,7 +17,7 @@ the swing on the primary grows with it, as does the feed's drop.
 Each side of the pair is now Nx = 3. The 150 fF that later tunes the
 primary (see primary-phase.md) raised the swing again, and the peak VCE at
 fast_hot and 8.5 GHz reached 1.657 V, so the feed was raised to 100 ohm.
-The chain bench then gives a peak VCE on the doubler of 1.557 V at
+The chain bench then gives a peak VCE on the doubler of 1.556 V at
 fast_hot and 8.5 GHz.
 
 The forward B-C bias at the bottom of the swing is still 0.42 V at tt and

@@ -22,4 +22,4 @@ its own 6 mA sink, and the coupling capacitors into its bases were cut to
 rose to 39 dBc at tt and 9 GHz with the conversion gain at -1 dB (chain
 bench, schematic, ideal bias currents in a scratch run). The coupling is
 now 74 fF, which kept the peak VCE at tt under 1.6 V once the primary was
-tuned.
+tuned, and each tail is about 7.5 mA at tt.

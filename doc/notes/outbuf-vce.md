@@ -16,5 +16,6 @@ emitters follow the base drive down.
 The load coils are fed from vfo, an output of the buffer that sits 10 ohm
 of rppd below vcc and is bypassed by 5.4 pF. The drop follows the tail
 current, so it is largest at fast_hot (about 0.16 V) and smallest at
-slow_cold. The peak VCE of the output pair at fast_hot fell to under
-1.58 V, and the whole chain to 1.579 V at 9.5 GHz.
+slow_cold. The peak VCE of the whole chain fell to 1.579 V at fast_hot and
+9.5 GHz. When the tail was later raised to hold 10 mA at slow_cold (see
+outbuf-tail-cold.md), the feed became 14 ohm.
