@@ -111,7 +111,7 @@ are listed below.
 |---|---|---|
 | one chain run (tt, 9 GHz), CPU | 10.7 s | 90 s |
 | one startup run (tt, three transients), CPU | 88 s | 90 s |
-| whole CI run of a clean clone, wall on 8 cores | 6.5 min (387 s) | 30 min |
+| whole CI run of a clean clone, wall on 8 cores | 6.2 min (371 s) | 30 min |
 
 The planted faults are listed below. Each is a patch applied to a copy of
 the project.
