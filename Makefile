@@ -5,18 +5,22 @@
 
 CELLS    := bias inbuf doubler quad outbuf
 NETLISTS := $(CELLS:%=build/%.spice)
+SUBCKTS  := $(CELLS:%=build/sub/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN    := doubler quad
+LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists chain test signoff clean
+.PHONY: all netlists layout chain test signoff clean
 
 all: chain
 
 # ---------------------------------------------------------------- netlists
 # xschem exits with no netlist when HOME has no .xschem, and runs started
 # together need the in-memory undo.
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(SUBCKTS)
 
 build/%.spice: cells/%.sch | build
 	@mkdir -p $(HOME)/.xschem
@@ -25,6 +29,20 @@ build/%.spice: cells/%.sch | build
 
 build:
 	mkdir -p build
+
+# Block benches include an undrawn neighbour from a copy whose .subckt line
+# is whole, since xschem comments it out in the top cell.
+build/sub/%.spice: build/%.spice
+	@mkdir -p build/sub
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $< > $@
+
+# ---------------------------------------------------------------- layout
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/pcell.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
+	@test -s $@
 
 # ---------------------------------------------------------------- runs
 chain: netlists
