@@ -35,10 +35,13 @@ vfin    fmark 0    {fin}
 
 .control
 * reset clears the save list, so it is set again before every run
-set probes = ( v(fmark) @q.xdut.xbias.xq1.qnpn13g2[ic] @n.xdut.xbias.xmp_ibuf.nsg13_hv_pmos[ids] @n.xdut.xbias.xmp_idbl.nsg13_hv_pmos[ids] @n.xdut.xbias.xmp_iquad.nsg13_hv_pmos[ids] @n.xdut.xbias.xmp_iout.nsg13_hv_pmos[ids] @n.xdut.xin.xmsp.nsg13_lv_nmos[ids] @n.xdut.xin.xmsn.nsg13_lv_nmos[ids] @q.xdut.xdbl.xqr.qnpn13g2[ic] @q.xdut.xdbl.xq1.qnpn13g2[ic] @q.xdut.xdbl.xq2.qnpn13g2[ic] @n.xdut.xquad.xmt.nsg13_lv_nmos[ids] @n.xdut.xout.xmt1.nsg13_lv_nmos[ids] @n.xdut.xout.xmt2.nsg13_lv_nmos[ids] )
+set probes = ( v(fmark) @q.xdut.xbias.xq1.qnpn13g2[ic] @n.xdut.xbias.xmp_ibuf.nsg13_hv_pmos[ids] @n.xdut.xbias.xmp_idbl.nsg13_hv_pmos[ids] @n.xdut.xbias.xmp_iquad.nsg13_hv_pmos[ids] @n.xdut.xbias.xmp_iout.nsg13_hv_pmos[ids] @n.xdut.xin.xmsp.nsg13_lv_nmos[ids] @n.xdut.xin.xmsn.nsg13_lv_nmos[ids] @q.xdut.xdbl.xqr.qnpn13g2[ic] @q.xdut.xdbl.xq1.qnpn13g2[ic] @q.xdut.xdbl.xq2.qnpn13g2[ic] i(l.xdut.xxfmr.ls1) i(l.xdut.xxfmr.ls2) @n.xdut.xout.xmt1.nsg13_lv_nmos[ids] @n.xdut.xout.xmt2.nsg13_lv_nmos[ids] )
 save $probes
 
 *------------------------------------------------------------ reference
+* The quad's tail is read as the current that the two secondary halves
+* carry into the centre tap, because the tail NMOS is renumbered when the
+* quad is extracted.
 op
 let rcore = @q.xdut.xbias.xq1.qnpn13g2[ic]
 let rbuf  = abs(@n.xdut.xbias.xmp_ibuf.nsg13_hv_pmos[ids])
@@ -49,7 +52,7 @@ let rsp   = @n.xdut.xin.xmsp.nsg13_lv_nmos[ids]
 let rsn   = @n.xdut.xin.xmsn.nsg13_lv_nmos[ids]
 let rrep  = @q.xdut.xdbl.xqr.qnpn13g2[ic]
 let rpair = @q.xdut.xdbl.xq1.qnpn13g2[ic] + @q.xdut.xdbl.xq2.qnpn13g2[ic]
-let rtq   = @n.xdut.xquad.xmt.nsg13_lv_nmos[ids]
+let rtq   = (i(l.xdut.xxfmr.ls1) - i(l.xdut.xxfmr.ls2))
 let rto   = @n.xdut.xout.xmt1.nsg13_lv_nmos[ids] + @n.xdut.xout.xmt2.nsg13_lv_nmos[ids]
 
 *------------------------------------------------------------ reference, input on
@@ -66,7 +69,7 @@ let i_out     = abs(@n.xdut.xbias.xmp_iout.nsg13_hv_pmos[ids])
 let i_sinkp   = @n.xdut.xin.xmsp.nsg13_lv_nmos[ids]
 let i_sinkn   = @n.xdut.xin.xmsn.nsg13_lv_nmos[ids]
 let i_replica = @q.xdut.xdbl.xqr.qnpn13g2[ic]
-let i_tailq   = @n.xdut.xquad.xmt.nsg13_lv_nmos[ids]
+let i_tailq   = (i(l.xdut.xxfmr.ls1) - i(l.xdut.xxfmr.ls2))
 let i_tailo   = @n.xdut.xout.xmt1.nsg13_lv_nmos[ids] + @n.xdut.xout.xmt2.nsg13_lv_nmos[ids]
 set wr_singlescale
 set wr_vecnames
@@ -86,7 +89,7 @@ let i_out     = abs(@n.xdut.xbias.xmp_iout.nsg13_hv_pmos[ids])
 let i_sinkp   = @n.xdut.xin.xmsp.nsg13_lv_nmos[ids]
 let i_sinkn   = @n.xdut.xin.xmsn.nsg13_lv_nmos[ids]
 let i_replica = @q.xdut.xdbl.xqr.qnpn13g2[ic]
-let i_tailq   = @n.xdut.xquad.xmt.nsg13_lv_nmos[ids]
+let i_tailq   = (i(l.xdut.xxfmr.ls1) - i(l.xdut.xxfmr.ls2))
 let i_tailo   = @n.xdut.xout.xmt1.nsg13_lv_nmos[ids] + @n.xdut.xout.xmt2.nsg13_lv_nmos[ids]
 wrdata startup_on.dat fin i_core i_buf i_dbl i_quad i_out i_sinkp i_sinkn i_replica i_tailq i_tailo
 
@@ -107,7 +110,7 @@ let i_sinkp   = @n.xdut.xin.xmsp.nsg13_lv_nmos[ids]
 let i_sinkn   = @n.xdut.xin.xmsn.nsg13_lv_nmos[ids]
 let i_replica = @q.xdut.xdbl.xqr.qnpn13g2[ic]
 let i_pair    = @q.xdut.xdbl.xq1.qnpn13g2[ic] + @q.xdut.xdbl.xq2.qnpn13g2[ic]
-let i_tailq   = @n.xdut.xquad.xmt.nsg13_lv_nmos[ids]
+let i_tailq   = (i(l.xdut.xxfmr.ls1) - i(l.xdut.xxfmr.ls2))
 let i_tailo   = @n.xdut.xout.xmt1.nsg13_lv_nmos[ids] + @n.xdut.xout.xmt2.nsg13_lv_nmos[ids]
 let ref_core    = 0*time + op1.rcore
 let ref_buf     = 0*time + op1.rbuf

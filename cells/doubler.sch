@@ -55,7 +55,7 @@ C {sg13g2_pr/cap_cmim.sym} 1040 400 0 0 {name=Cf model=cap_cmim spiceprefix=X m=
 C {devices/lab_pin.sym} 1040 370 0 0 {name=l23 sig_type=std_logic lab=vfeed}
 C {devices/lab_pin.sym} 1040 430 0 0 {name=l24 sig_type=std_logic lab=gnd}
 T {2 pF returns the 2f current of the primary} 1100 355 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=Ct model=cap_cmim spiceprefix=X m=1 w=10u l=10u}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=Ct model=cap_cmim spiceprefix=X m=1 w=12.2u l=12.2u}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l25 sig_type=std_logic lab=col}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l26 sig_type=std_logic lab=gnd}
-T {150 fF tunes the primary, which sets the phase of the 2f current at the quad so that its lower sideband at f is near its smallest} 60 555 0 0 0.2 0.2 {}
+T {225 fF tunes the 0.4 nH primary, which sets the phase of the 2f current at the quad so that its lower sideband at f is near its smallest} 60 555 0 0 0.2 0.2 {}

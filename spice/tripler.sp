@@ -14,8 +14,9 @@ xout    qp qn outp outn vfo iout vcc gnd                  outbuf
 *------------------------------------------------------------ transformer
 * The doubler's 2f current flows in the primary. The secondary's halves
 * feed the quad's two emitter pairs in antiphase, and its centre tap
-* carries the quad's own tail current.
-xxfmr   col vfeed s1 ct s2   xfmr  lp=0.6n ls=0.6n f0=18e9
+* carries the quad's own tail current. The primary is kept at 0.4 nH, because
+* at 0.6 nH its swing put the doubler's VCE at 1.64 V in the fast cold corner.
+xxfmr   col vfeed s1 ct s2   xfmr  lp=0.4n ls=0.6n f0=18e9
 
 *------------------------------------------------------------ quad load
 * The trap coil and the quad's 0.62 pF resonate at f across the load, and

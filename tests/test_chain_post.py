@@ -26,7 +26,7 @@ FIN   = 9e9
 OMEGA = 2 * np.pi * FIN
 EARLY = 5e-9
 LATE  = 7e-9
-NAMES = ("time", "vout", "isup", "vsup", "fin", "vce_q1", "vce_q2")
+NAMES = ("time", "vout", "isup", "vsup", "fin", "vce_q1", "vce_q2", "vbc_q1", "vbc_q2")
 
 
 # ---------------------------------------------------------------- waveforms
@@ -52,6 +52,8 @@ def chain(amplitude, time=None):
         "fin":    np.full_like(time, FIN),
         "vce_q1": np.full_like(time, 1.0),
         "vce_q2": np.full_like(time, 1.0),
+        "vbc_q1": np.full_like(time, -0.5),
+        "vbc_q2": np.full_like(time, -0.5),
     }
 
 
@@ -129,6 +131,23 @@ def test_vce_max_per_window(first, second):
     assert late["vce_max_v"] == pytest.approx(1.3)
 
 
+@pytest.mark.parametrize("first, second", [(0.35, 0.15), (0.15, 0.35)])
+def test_vbc_max_per_window(first, second):
+    # Forward bias is positive. A 0.8 V spike at 2 ns lies ahead of both
+    # windows, and the reverse-biased q3 must not count by its magnitude.
+    time = random_grid(marks=[2e-9, 6e-9, 6.5e-9, 8e-9, 8.4e-9])
+    columns = chain({3: 0.3, 1: 0.01, 2: 0.01, 4: 0.01, 5: 0.01}, time)
+    columns["vbc_q1"] = -0.1 + bump(time, 2e-9, 0.9) + bump(time, 6e-9, first) + bump(time, 8e-9, second / 2)
+    columns["vbc_q2"] = -0.1 + bump(time, 6.5e-9, second) + bump(time, 8.4e-9, first / 2)
+    columns["vbc_q3"] = np.full_like(time, -1.2)
+
+    early = chain_post.measure(columns, EARLY)
+    late = chain_post.measure(columns, LATE)
+
+    assert early["vbc_max_v"] == pytest.approx(0.25)
+    assert late["vbc_max_v"] == pytest.approx(0.075)
+
+
 def test_power_mw_is_time_weighted_product():
     columns = chain({3: 0.3, 1: 0.01, 2: 0.01, 4: 0.01, 5: 0.01})
     time = columns["time"]
@@ -144,7 +163,7 @@ def test_power_mw_is_time_weighted_product():
 
 @pytest.mark.parametrize("names", [
     NAMES,
-    ("time", "vce_q2", "fin", "vsup", "vce_q1", "isup", "vout"),
+    ("time", "vbc_q2", "vce_q2", "fin", "vsup", "vbc_q1", "vce_q1", "isup", "vout"),
 ])
 def test_column_order_is_free(tmp_path, names):
     time = random_grid(stop=9.05e-9, largest=1e-12, marks=[6e-9])
@@ -203,16 +222,17 @@ def test_read_limits(tmp_path):
 
 # ---------------------------------------------------------------- input checks
 
-HEADER = " time  vout  isup  vsup  fin  vce_q1\n"
+HEADER = " time  vout  isup  vsup  fin  vce_q1  vbc_q1\n"
 
 
 @pytest.mark.parametrize("text, message", [
     ("", "empty"),
-    (HEADER + "0 0 0 1.5 9e9 1\n1e-12 nan 0 1.5 9e9 1\n", "not a finite"),
-    (HEADER + "0 0 0 1.5 9e9 1\n1e-12 0 0 1.5 9e9\n", "fields"),
-    (HEADER + "0 0 0 1.5 9e9 1\n1e-12 0 0 1.5 9e9 1.0.0\n", "not a number"),
-    (" time vout isup vsup fin\n0 0 0 1.5 9e9\n1e-12 0 0 1.5 9e9\n", "vce_"),
-    (" time vout vout isup vsup fin vce_q1\n", "repeated"),
+    (HEADER + "0 0 0 1.5 9e9 1 -0.5\n1e-12 nan 0 1.5 9e9 1 -0.5\n", "not a finite"),
+    (HEADER + "0 0 0 1.5 9e9 1 -0.5\n1e-12 0 0 1.5 9e9 1\n", "fields"),
+    (HEADER + "0 0 0 1.5 9e9 1 -0.5\n1e-12 0 0 1.5 9e9 1 -0.5.0\n", "not a number"),
+    (" time vout isup vsup fin vbc_q1\n0 0 0 1.5 9e9 0\n1e-12 0 0 1.5 9e9 0\n", "vce_"),
+    (" time vout isup vsup fin vce_q1\n0 0 0 1.5 9e9 1\n1e-12 0 0 1.5 9e9 1\n", "vbc_"),
+    (" time vout vout isup vsup fin vce_q1 vbc_q1\n", "repeated"),
 ])
 def test_read_rejects(tmp_path, text, message):
     path = tmp_path / "chain.dat"
@@ -223,11 +243,11 @@ def test_read_rejects(tmp_path, text, message):
 
 
 @pytest.mark.parametrize("rows, message", [
-    ("0 0 0 1.5 9e9 1\n2e-12 0 0 1.5 9e9 1\n2e-12 0 0 1.5 9e9 1\n", "time does not increase"),
-    ("0 0 0 1.5 9e9 1\n2e-12 0 0 1.5 9e9 1\n1e-12 0 0 1.5 9e9 1\n", "time does not increase"),
-    ("0 0 0 1.5 0 1\n1e-12 0 0 1.5 0 1\n", "fin is not positive"),
-    ("0 0 0 1.5 -9e9 1\n1e-12 0 0 1.5 -9e9 1\n", "fin is not positive"),
-    ("0 0 0 1.5 9e9 1\n1e-12 0 0 1.5 9.5e9 1\n", "fin is not constant"),
+    ("0 0 0 1.5 9e9 1 -0.5\n2e-12 0 0 1.5 9e9 1 -0.5\n2e-12 0 0 1.5 9e9 1 -0.5\n", "time does not increase"),
+    ("0 0 0 1.5 9e9 1 -0.5\n2e-12 0 0 1.5 9e9 1 -0.5\n1e-12 0 0 1.5 9e9 1 -0.5\n", "time does not increase"),
+    ("0 0 0 1.5 0 1 -0.5\n1e-12 0 0 1.5 0 1 -0.5\n", "fin is not positive"),
+    ("0 0 0 1.5 -9e9 1 -0.5\n1e-12 0 0 1.5 -9e9 1 -0.5\n", "fin is not positive"),
+    ("0 0 0 1.5 9e9 1 -0.5\n1e-12 0 0 1.5 9.5e9 1 -0.5\n", "fin is not constant"),
 ])
 def test_check_rejects(tmp_path, rows, message):
     path = tmp_path / "chain.dat"
@@ -254,7 +274,8 @@ def test_good_chain(tmp_path):
     # chain_good.dat holds vout = sum of Vk cos(2 pi k fin t + phase), fin = 9 GHz,
     # with V1..V5 = 5, 10, 316.2, 20, 5 mV, in random 1 to 2 ps steps from
     # 4.9 ns. isup rises 5 % from 20 mA over 5 to 9 ns at 1.5 V, and vce_q1
-    # peaks at 1.6 V after a 2.3 V start-up overshoot at 1 ns. The steps are
+    # peaks at 1.6 V after a 2.3 V start-up overshoot at 1 ns, vbc_q2 at
+    # 0.25 V and vbc_q1 at 0.5 V only in that overshoot. The steps are
     # coarser than the deck's to keep the file small, so the dB figures are
     # held to 0.2 dB.
     result = run_post(staged(tmp_path, "chain_good.dat"))
@@ -274,6 +295,7 @@ def test_good_chain(tmp_path):
         assert figures["lead_db" + suffix] == pytest.approx(db(p3 / p4), abs=0.2)
         assert figures["power_mw" + suffix] == pytest.approx(power, abs=0.002)
         assert figures["vce_max_v" + suffix] == pytest.approx(1.6, abs=0.002)
+        assert figures["vbc_max_v" + suffix] == pytest.approx(0.25, abs=0.002)
     assert figures["window_db"] == pytest.approx(db(31.125 / 30.375), abs=0.002)
 
 

@@ -26,7 +26,9 @@ FIN_SPREAD = 1e-9
 
 REQUIRED   = ("time", "vout", "isup", "vsup", "fin")
 VCE_PREFIX = "vce_"
-FIGURES    = ("cg_db", "hrr1_dbc", "hrr2_dbc", "lead_db", "power_mw", "vce_max_v")
+VBC_PREFIX = "vbc_"
+FIGURES    = ("cg_db", "hrr1_dbc", "hrr2_dbc", "lead_db", "power_mw", "vce_max_v",
+              "vbc_max_v")
 REJECTIONS = {"hrr1": "hrr1_dbc", "hrr2": "hrr2_dbc"}
 
 NUMBER     = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
@@ -41,7 +43,7 @@ class PostError(Exception):
 
 def read_chain(path):
     """Columns of the chain bench's wrdata file."""
-    return read_table(path, REQUIRED, (VCE_PREFIX,))
+    return read_table(path, REQUIRED, (VCE_PREFIX, VBC_PREFIX))
 
 
 def read_table(path, required, prefixes=()):
@@ -138,7 +140,7 @@ def ratio_db(figure, top, bottom):
 
 
 def measure(columns, start, suffix=""):
-    """The six figures of one window starting at start."""
+    """The seven figures of one window starting at start."""
     time = columns["time"]
     freq = float(columns["fin"][0])
     stop = start + spectrum.PERIODS / freq
@@ -146,8 +148,8 @@ def measure(columns, start, suffix=""):
     try:
         tones = spectrum.harmonics(time, columns["vout"], freq, start)
         supply = spectrum.average(time, columns["vsup"] * columns["isup"], start, stop)
-        vce = max(spectrum.peak(time, columns[name], start, stop)
-                  for name in columns if name.startswith(VCE_PREFIX))
+        vce = largest_peak(columns, VCE_PREFIX, start, stop)
+        vbc = largest_peak(columns, VBC_PREFIX, start, stop)
     except ValueError as error:
         raise PostError(str(error)) from None
 
@@ -161,7 +163,14 @@ def measure(columns, start, suffix=""):
         "lead_db":   ratio_db("lead_db" + suffix, power[3], strongest),
         "power_mw":  supply * 1e3,
         "vce_max_v": vce,
+        "vbc_max_v": vbc,
     }
+
+
+def largest_peak(columns, prefix, start, stop):
+    """Highest value over the window of any column named prefix*."""
+    return max(spectrum.peak(columns["time"], columns[name], start, stop)
+               for name in columns if name.startswith(prefix))
 
 
 def window_change(early, late, limits):

@@ -9,7 +9,7 @@ OUT = Path(__file__).resolve().parent
 FIN = 9e9
 AMP = {1: 0.005, 2: 0.01, 3: 0.3162, 4: 0.02, 5: 0.005}
 PHASE = {1: 0.4, 2: -1.1, 3: 0.7, 4: 2.0, 5: -2.6}
-NAMES = ["time", "vout", "isup", "vsup", "fin", "vce_q1", "vce_q2"]
+NAMES = ["time", "vout", "isup", "vsup", "fin", "vce_q1", "vce_q2", "vbc_q1", "vbc_q2"]
 
 rng = np.random.default_rng(20)
 coarse = np.arange(0, 4.9e-9, 25e-12)
@@ -27,6 +27,9 @@ fin = np.full_like(t, FIN)
 # start-up overshoot at 1 ns, ahead of both windows
 vce_q1 = 1.1 + env * 0.5 * np.cos(w * t) + 1.2 * np.exp(-((t - 1e-9) / 0.1e-9) ** 2)
 vce_q2 = 1.1 + env * 0.45 * np.cos(w * t + np.pi)
+# forward B-C peaks at 0.25 V on q2, under a 0.5 V spike at 1 ns
+vbc_q1 = -0.6 + env * 0.3 * np.cos(w * t) + 1.1 * np.exp(-((t - 1e-9) / 0.1e-9) ** 2)
+vbc_q2 = -0.1 + env * 0.35 * np.cos(w * t + np.pi)
 
 def write(path, cols, names, rows=None):
     lines = [" " + "".join(n.ljust(18) for n in names).rstrip() + " "]
@@ -37,18 +40,19 @@ def write(path, cols, names, rows=None):
         lines.append("".join(f"{x: .10e} " for x in r))
     path.write_text("\n".join(lines) + "\n")
 
-cols = [t, vout, isup, vsup, fin, vce_q1, vce_q2]
+cols = [t, vout, isup, vsup, fin, vce_q1, vce_q2, vbc_q1, vbc_q2]
 write(OUT / "chain_good.dat", cols, NAMES)
 
 # ---------------------------------------------------------------- bad cases
 # missing vout: columns reordered, short
-order = [0, 3, 2, 4, 6, 5]
+order = [0, 3, 2, 4, 6, 5, 8, 7]
 write(OUT / "chain_no_vout.dat", [cols[i] for i in order], [NAMES[i] for i in order], rows=slice(0, 40))
 # truncated at 8.2 ns on a coarse grid, at a line boundary and mid-line
 tc = np.arange(0, 8.2e-9, 25e-12)
 ec = 1 - np.exp(-tc / 0.4e-9)
 cc = [tc, ec * sum(AMP[k] * np.cos(k * w * tc + PHASE[k]) for k in AMP), np.full_like(tc, 0.02),
-      np.full_like(tc, 1.5), np.full_like(tc, FIN), 1.1 + ec * 0.5 * np.cos(w * tc), 1.1 - ec * 0.45 * np.cos(w * tc)]
+      np.full_like(tc, 1.5), np.full_like(tc, FIN), 1.1 + ec * 0.5 * np.cos(w * tc), 1.1 - ec * 0.45 * np.cos(w * tc),
+      -0.6 + ec * 0.3 * np.cos(w * tc), -0.1 - ec * 0.35 * np.cos(w * tc)]
 write(OUT / "chain_truncated.dat", cc, NAMES)
 text = (OUT / "chain_truncated.dat").read_text()
 (OUT / "chain_truncated_midline.dat").write_text(text[: len(text) - 70])
