@@ -23,4 +23,5 @@ fast_hot and 8.5 GHz.
 The forward B-C bias at the bottom of the swing is still 0.42 V at tt and
 0.45 V at slow_cold, both at 8.5 GHz (scratch copies of the chain runs with
 the bases saved, schematic). The plan's headroom table asks for under
-0.1 V. It is carried as the pending item doubler_headroom.
+0.1 V. The chain now prints it as vbc_max_v, held by the row vbc_max, and
+forward-bc-bias.md records what was tried.
