@@ -50,10 +50,12 @@ set ref_idbl  = "$&ref_idbl"
 set ref_iquad = "$&ref_iquad"
 set ref_iout  = "$&ref_iout"
 
-* ramp from zero on every node
-* The nodesets above do not act here because uic skips the operating point.
+* ramp from the off state
+* The transient starts from its operating point at 0 V of supply, where the
+* off state is the only solution, so the nodesets cannot start the core.
+* Starting with uic instead stopped at the first point at ff, 1.425 V, 85 C.
 reset
-tran 0.5u 1.002m 0 1u uic
+tran 0.5u 1.002m 0 1u
 let last     = length(time) - 1
 if time[last] < 1.0019m
   echo bias_ramp: transient stopped early

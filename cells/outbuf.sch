@@ -82,10 +82,10 @@ C {devices/lab_pin.sym} 500 800 0 0 {name=l38 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 540 830 0 1 {name=l39 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 540 800 0 1 {name=l40 sig_type=std_logic lab=gnd}
 T {as Mt1} 580 755 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 800 0 0 {name=Rf model=rppd spiceprefix=X body=gnd b=0 m=1 w=40u l=1.9u}
+C {sg13g2_pr/rppd.sym} 1040 800 0 0 {name=Rf model=rppd spiceprefix=X body=gnd b=0 m=1 w=40u l=2.6u}
 C {devices/lab_pin.sym} 1040 770 0 0 {name=l41 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 1040 830 0 0 {name=l42 sig_type=std_logic lab=vload}
-T {14 ohm drops the load coils' feed with the PTAT tail, so VCE stays under 1.6 V at fast_hot} 1100 755 0 0 0.2 0.2 {}
+T {19 ohm drops the load coils' feed with the PTAT tail, so VCE stays under 1.6 V both hot and at fast cold high supply} 1100 755 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=Cd model=cap_cmim spiceprefix=X m=1 w=60u l=60u}
 C {devices/lab_pin.sym} 0 970 0 0 {name=l43 sig_type=std_logic lab=vload}
 C {devices/lab_pin.sym} 0 1030 0 0 {name=l44 sig_type=std_logic lab=gnd}

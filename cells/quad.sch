@@ -83,10 +83,10 @@ C {sg13g2_pr/rppd.sym} 520 800 0 0 {name=RLn model=rppd spiceprefix=X body=gnd b
 C {devices/lab_pin.sym} 520 770 0 0 {name=l37 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 520 830 0 0 {name=l38 sig_type=std_logic lab=outn}
 T {as RLp} 580 755 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 800 0 0 {name=Ct model=cap_cmim spiceprefix=X m=1 w=5u l=5u}
+C {sg13g2_pr/cap_cmim.sym} 1040 800 0 0 {name=Ct model=cap_cmim spiceprefix=X m=1 w=4.6u l=4.6u}
 C {devices/lab_pin.sym} 1040 770 0 0 {name=l39 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1040 830 0 0 {name=l40 sig_type=std_logic lab=outn}
-T {37 fF centres the tank with the trap coil in place} 1100 755 0 0 0.2 0.2 {}
+T {32 fF centres the tank with the trap coil and the extracted wiring in place} 1100 755 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=Ctr model=cap_cmim spiceprefix=X m=1 w=20.4u l=20.4u}
 C {devices/lab_pin.sym} 0 970 0 0 {name=l41 sig_type=std_logic lab=trap}
 C {devices/lab_pin.sym} 0 1030 0 0 {name=l42 sig_type=std_logic lab=outn}
