@@ -13,7 +13,7 @@ LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout chain test signoff clean crossings
+.PHONY: all netlists layout picture chain test signoff clean crossings
 
 all: chain
 
@@ -43,6 +43,10 @@ $(LAYOUTS) &: layout/core.tcl layout/pcell.py
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
 	@for gds in $(LAYOUTS); do test -s $$gds || { echo "$$gds not written"; exit 1; }; done
+
+# The committed picture of the drawn core, doc/core_layout.png.
+picture: $(LAYOUTS)
+	$(PYTHON_EXE) layout/picture.py doc/core_layout.png $(LAYOUTS)
 
 # ---------------------------------------------------------------- runs
 chain: netlists

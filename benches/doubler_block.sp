@@ -5,7 +5,6 @@
 .include spice/passives.sp
 .include build/sub/bias.spice
 .include build/sub/inbuf.spice
-.include build/sub/quad.spice
 
 *------------------------------------------------------------ supply
 vsup    vsup 0     {vdd}
