@@ -196,3 +196,136 @@ case that showed them.
        on-state, read over its last 10 ns. The input-absent ramp keeps the
        DC operating point as its reference.
      - row startup; tests/test_startup_post.py
+
+4 Findings on the first cut and the drawn core
+==============================================
+
+The first cut and the plan for its drawn core were read again for cases
+that would come out wrong or unjudged. The findings, their fixes and their
+cover are listed in the following table. Figures come from the extracted
+core (doubler and quad drawn, the other blocks schematic) in the sign-off
+run ``signoff run signoff/tripler.toml`` unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - At ff, 1.575 V, -20 C and 8.5 GHz the chain printed vce_max_v =
+       1.641 V. The peak was on the doubler, whose swing on the 0.6 nH
+       primary is largest fast and cold (doc/notes/doubler-vce-cold.md).
+       With the extracted quad, the output pair then reached 1.641 V at
+       the same corner and 9.5 GHz, because its feed drops a PTAT current.
+     - serious
+     - The primary is 0.4 nH, tuned by 225 fF, and the output coils' feed
+       is 19 ohm instead of 14. The largest VCE over every corner, both
+       temperature ends and the band is 1.571 V.
+     - row vce_max at every corner at -20 and 85 C; the crossings
+       configuration.
+   * - 12
+     - The doubler pair's B-C junction is forward biased by up to 0.45 V
+       at the bottom of the primary's swing, and nothing printed it.
+     - moderate
+     - The chain prints vbc_max_v over every npn13G2 in the chain. Three
+       attempts are recorded in doc/notes/forward-bc-bias.md. The output
+       pair and the bias core's mirror stay above 0.3 V, so the row is
+       unmet at 0.663 V and carried in signoff/pending.
+     - row vbc_max (unmet, pending).
+   * - 13
+     - Idle stability had no run. A limiting output buffer oscillated
+       near 31 GHz in a block run, and the extracted core adds coupling.
+     - serious
+     - The quiet bench kicks the quad's collectors in common and
+       differential mode, the primary and the output with the input
+       absent, and prints the decay of each ringing as early over late
+       swing in dB. The worst decay is 88.2 dB at slow_cold.
+     - row quiet at every corner.
+   * - 14
+     - Supply power at tt had 2.7 mW of margin before the repairs and the
+       extraction.
+     - moderate
+     - Power is read again on the extracted core: 47.1 mW at 9 GHz.
+     - row power.
+   * - 15
+     - Once the cells are drawn, a fault that patches only a drawn cell's
+       schematic changes nothing that is simulated.
+     - serious
+     - slow_doubler_bias lengthens the base feeds in the schematic and in
+       layout/core.tcl alike and rebuilds both, so the extracted doubler
+       carries it. secondary_in_phase patches spice/, which stays a
+       SPICE model.
+     - both faults caught on the extracted core (spec:startup and
+       spec:main_tt).
+   * - 16
+     - The startup bench read the quad's tail through its NMOS by name,
+       which extraction renumbers.
+     - serious
+     - The tail is read as the current that the two secondary halves
+       carry into the centre tap. npn13G2 probes keep their names.
+     - row startup at every corner on the extracted core.
+   * - 17
+     - Under a layout fault only nets labelled in a drawn cell's top can
+       be probed, and the chain reads inner nets of both cells.
+     - serious
+     - b1 and b2 in the doubler, and vbq, xb, bp and bn in the quad, are
+       labelled on metal in the top cell. The layout fault is aimed at
+       lvs in the quad's own configuration.
+     - the fault quad_collector_swap in signoff/quad.toml.
+   * - 18
+     - A block bench holding an unlisted drawn cell, or an undrawn one
+       from an xschem netlist, loses a next stage.
+     - serious
+     - signoff/doubler.toml lists the drawn quad with its layout. Undrawn
+       neighbours are included from build/sub/, where make writes each
+       netlist with its .subckt line whole.
+     - rows i2f and quad_third in the doubler and quad configurations.
+   * - 19
+     - A case kept at a crossing corner would put every locked row there
+       if it were added to signoff/tripler.toml.
+     - moderate
+     - The crossing corners live in signoff/crossings.toml with the
+       project's own chain rows only.
+     - CI runs signoff/crossings.toml; doc/crossings.rst.
+   * - 20
+     - Late swing over early swing in dB is negative for a stable
+       circuit, so a row of at least 40 dB would fail every stable case.
+     - moderate
+     - decay_db is early swing over late swing, with the late swing held
+       above 1 uV so that a silent node gives a finite figure.
+     - tests/test_quiet_post.py; row quiet.
+
+5 Changes from the crossings and the extraction
+===============================================
+
+The crossing runs and the first runs on the extracted core called for the
+changes listed in the following table. Every crossing figure is in
+doc/crossings.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failing case
+     - Change
+     - Covered by
+   * - The output pair's VCE reached 1.634 V at fast_cold_high and
+       9.5 GHz on the schematic, and 1.641 V on the extracted core.
+     - The output coils' feed is 19 ohm (rppd 40 x 2.6 um).
+     - rows vce_max in both configurations
+   * - The bias ramp stopped at its first time point at fast_hot_low,
+       because uic solves that point from 0 V on every node
+       (doc/notes/bias-ramp-initial-point.md).
+     - The ramp starts from its operating point at 0 V of supply.
+     - row startup_slow
+   * - The extracted wiring on the quad's collectors (6 fF on outp, 13 fF
+       on outn) moved the 27 GHz tank down, and CG at slow_cold and
+       9.5 GHz fell from -2.6 to -5.2 dB.
+     - The quad's tank capacitor is 32 fF (4.6 um square) instead of
+       37 fF, which puts the worst CG over the locked corners at -3.46 dB
+       and at the passives crossing at about -4.5 dB.
+     - rows cg in both configurations

@@ -38,45 +38,86 @@ The top cell's ports are listed below.
 | vcc | supply | 1.5 V +/- 5 percent |
 | gnd | supply | ground |
 
-The blocks are listed below. Leaf cells are xschem schematics, and the top
-level and the passive models are hand-written SPICE.
+The blocks are listed below. Leaf cells are xschem schematics, the top
+level and the passive models are hand-written SPICE, and the doubler and
+the quad are drawn by one Magic Tcl script.
 
-| Cell | Source | Contents |
-|---|---|---|
-| bias | cells/bias.sch | delta-VBE PTAT core (npn13G2, 1:8), sg13_hv mirror, start-up |
-| inbuf | cells/inbuf.sch | MIM coupling, 50 ohm rppd terminations, emitter followers and sinks |
-| doubler | cells/doubler.sch | push-push pair, replica bias, primary feed and tuning |
-| quad | cells/quad.sch | double-balanced quad, base bias, tank load, trap capacitor, tail |
-| outbuf | cells/outbuf.sch | degenerated Nx = 8 pair, split tails (at least 10 mA), load-coil feed |
-| tripler | spice/tripler.sp | the blocks, transformer, coils, trap coil, wire loads |
-| coil, xfmr | spice/passives.sp | lumped coil and centre-tapped transformer (Q = 10) |
+| Cell | Source | Layout | Contents |
+|---|---|---|---|
+| bias | cells/bias.sch | none | delta-VBE PTAT core (npn13G2, 1:8), sg13_hv mirror, start-up |
+| inbuf | cells/inbuf.sch | none | MIM coupling, 50 ohm rppd terminations, emitter followers and sinks |
+| doubler | cells/doubler.sch | layout/core.tcl | push-push pair, replica bias, primary feed and tuning |
+| quad | cells/quad.sch | layout/core.tcl | double-balanced quad, base bias, tank load, trap capacitor, tail |
+| outbuf | cells/outbuf.sch | none | degenerated Nx = 8 pair, split tails (at least 10 mA), load-coil feed |
+| tripler | spice/tripler.sp | none | the blocks, transformer, coils, trap coil, wire loads between blocks |
+| coil, xfmr | spice/passives.sp | none | lumped coil and centre-tapped transformer (Q = 10) |
 
 ## 2 Results
 
-Every figure below comes from the schematic (xschem netlists of the leaf
-cells, with estimated wire loads in the top level), in the sign-off run
-`signoff run signoff/tripler.toml` of this commit. The core is not drawn
-yet, so the rows that the specification sets on the extracted layout are
-judged on the schematic for now. Each entry is the worst over 8.5, 9.0 and
-9.5 GHz input at 0 dBm.
+The figures below come from the sign-off run `signoff run
+signoff/tripler.toml` of this commit. The doubler and the quad are
+simulated as extracted from their layouts (capacitance only), and the
+bias, input buffer and output buffer as schematics with estimated wire
+loads between the blocks. signoff's own table marks every row "on the
+schematic", because three of the five cells have no layout. The rows that
+the specification sets on the schematic (start-up, power and the mismatch
+run) are run on the extracted core too, which is the harsher case. Each
+chain entry is the worst over 8.5, 9.0 and 9.5 GHz input at 0 dBm.
 
-| Figure | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| Conversion gain (dB) | at least -6 | -1.6 | -3.0 | -0.4 |
-| HRR1 (dBc) | at least 30 | 40.0 | 39.1 | 34.0 |
-| HRR2 (dBc) | at least 25 | 50.2 | 47.5 | 51.1 |
-| 3f over every other output tone (dB) | at least 10 | 27.5 | 30.4 | 23.0 |
-| Largest VCE of any npn13G2 (V) | at most 1.6 | 1.513 | 1.442 | 1.556 |
-| Bias-current error from 30 ns after the ramp (%) | at most 5 | 0.8 | 0.9 | 0.8 |
-| Window-to-window move of the chain figures (dB) | at most 0.2 | 0.005 | 0.010 | 0.012 |
+| Figure | Limit | tt | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| Conversion gain (dB) | at least -6 | -1.24 | -3.46 | -0.49 | extracted |
+| HRR1 (dBc) | at least 30 | 40.96 | 38.58 | 34.61 | extracted |
+| HRR1, worst of 20 mismatch samples (dBc) | at least 26 | 34.64 | | | extracted |
+| HRR1, stretch (dBc) | at least 36 | 40.96 | | | extracted |
+| HRR2 (dBc) | at least 25 | 39.62 | 36.20 | 40.39 | extracted |
+| Bias-current error from 30 ns after a 10 ns ramp (%) | at most 5 | 0.76 | 0.94 | 0.77 | extracted |
+| Supply power, 9 GHz (mW) | at most 50 | 47.08 | | | extracted |
+| Gain flatness, model (dB) | at most 4 | | | | not built |
+| Model against transistors (dB) | at most 1.5 | | | | not built |
+| 3f over every other output tone (dB) | at least 10 | 26.11 | 30.97 | 21.07 | extracted |
+| Largest VCE, -20 and 85 C (V) | at most 1.6 | 1.524 | 1.434 | 1.571 | extracted |
+| Largest forward B-C, -20 and 85 C (V) | at most 0.3 | 0.572 | 0.446 | 0.663 | extracted, unmet |
+| Ringing decay after kicks, idle (dB) | at least 40 | 90.0 | 88.2 | 90.3 | extracted |
+| Bias output error after a 1 ms ramp (%) | at most 5 | 0.0002 | 0.0002 | 0.0002 | schematic (bias alone) |
+| Window-to-window move (dB) | at most 0.2 | 0.012 | 0.007 | 0.015 | extracted |
 
-The corners are tt (1.5 V, 27 C), slow_cold (ss, 1.425 V, -20 C, worst-case
-passives and HBT) and fast_hot (ff, 1.575 V, 85 C, best-case passives and
-HBT). In the same run, supply power at tt and 9 GHz is 47.3 mW against
-50 mW, and the worst HRR1 of the 20-sample fixed-seed mismatch run at tt is
-35.8 dBc against 26 dBc. The bias block reaches its operating point after
-a 1 ms supply ramp at every corner. The model's rows (gain flatness,
-agreement, noise floor) are not built yet and stand in signoff/pending.
+The corners are tt (1.5 V, 27 C), slow_cold (ss, 1.425 V, -20 C,
+worst-case passives and HBT) and fast_hot (ff, 1.575 V, 85 C, best-case
+passives and HBT). The rows of VCE and forward B-C are also run at -20 and
+85 C at every process corner. The largest forward B-C voltage misses its
+row of 0.3 V on the output pair and the bias core's mirror after three
+recorded attempts (doc/notes/forward-bc-bias.md), and stands in
+signoff/pending with its best figure. The model's rows are not built yet.
+
+The same benches at the crossings of supply, temperature and process
+(fast and hot at low supply, fast and cold at high supply, and the
+passives set against the transistors both ways) are recorded in
+doc/crossings.rst, and CI holds the chain's rows there through
+signoff/crossings.toml.
+
+### 2.1 Drawn core
+
+The doubler and the quad are drawn by layout/core.tcl from the kit's
+npn13G2, rppd, cap_cmim and NMOS PCells. Each has its own configuration
+of kind analog, which requires zero DRC errors, an LVS match and a row on
+the block alone. The picture below is rendered by `make picture` from the
+GDS that `make layout` writes (doubler left, quad right).
+
+![drawn core](doc/core_layout.png)
+
+The drawn cells and their figures from `signoff run` on their own
+configurations are listed below.
+
+| Cell | Area (um2) | Wiring (fF) | Block row | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| doubler | 4275 | 57.3 | 2f current into the primary, at least 2.7 mA peak | 6.95 | 5.73 | 7.76 |
+| quad | 5221 | 123.2 | 3f at the collectors, at least 0.13 V peak | 0.265 | 0.267 | 0.235 |
+
+The quad's four transistors sit in one row in the order Q1 Q3 Q4 Q2, so
+that each emitter pair has its centroid on the axis, and its collector
+rails change places once on the axis. The doubler's pair is mirrored about
+its collector line with the replica beside it.
 
 ## 3 Use
 
@@ -85,41 +126,48 @@ typical corner and 9 GHz, printing its figures:
 
     make
 
-The tests of the project's own measurements run with:
+The other targets are listed below.
 
-    make test
-
-`make signoff` runs the whole sign-off on each configuration in signoff/,
-which is what CI does after the tests.
+| Target | Does |
+|---|---|
+| `make layout` | draws the doubler and the quad into build/layout/ (Magic, kit PCells) |
+| `make picture` | renders doc/core_layout.png from that layout |
+| `make test` | runs the tests of the project's own measurements |
+| `make signoff` | runs `signoff run` on each configuration in signoff/, as CI does |
+| `make crossings` | runs the chain, bias ramp and quiet benches at the crossing corners and rewrites the results in doc/crossings.rst (outside CI) |
 
 ## 4 Tools
 
-The project needs the `signoff` command, ngspice 45, xschem, the IHP
-SG13G2 PDK under $PDK_ROOT, GNU make, Python 3.11 with numpy and pytest.
-`signoff run` judges every row of the specification, and its last line is
-the verdict. Only SIGNOFF PASS is signed off. Rows and parts not met or
-not built yet are listed in signoff/pending, which CI prints.
+The project needs the `signoff` command, ngspice 45, xschem, Magic, the
+KLayout Python module in $PYTHON_EXE, the IHP SG13G2 PDK under $PDK_ROOT,
+GNU make, and Python 3.11 with numpy and pytest. `signoff run` judges every
+row of the specification, runs DRC, LVS and extraction on the drawn cells,
+and its last line is the verdict. Only SIGNOFF PASS is signed off. Rows and
+parts not met or not built yet are listed in signoff/pending, which CI
+prints.
 
 ## 5 Verification
 
-CI (.ci/run) installs make, patch, numpy and pytest, runs the tests, and
-then `signoff run` on each configuration in signoff/, with an empty HOME.
-It prints signoff/pending last. The run times against the plan's budgets
-are listed below.
+CI (.ci/run) installs make, patch, numpy and pytest, builds the netlists
+and the layout, runs the tests, and then `signoff run` on each
+configuration in signoff/ (tripler, crossings, doubler and quad), with an
+empty HOME. It prints signoff/pending last. The run times against the
+plan's budgets are listed below.
 
 | Run | Measured | Budget |
 |---|---|---|
-| one chain run (tt, 9 GHz), CPU | 10.7 s | 90 s |
+| one chain run (tt, 9 GHz, extracted core), CPU | 17.8 s | 90 s |
 | one startup run (tt, three transients), CPU | 88 s | 90 s |
-| whole CI run of a clean clone, wall on 8 cores | 6.2 min (371 s) | 30 min |
+| whole CI run of a clean clone, wall on 8 cores | CIWALL | 30 min |
 
 The planted faults are listed below. Each is a patch applied to a copy of
-the project.
+the project and rebuilt there.
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| secondary_in_phase | the secondary's second half wound the other way, so both emitter pairs are driven in phase | spec:main_tt (3f falls by over 120 dB) |
-| slow_doubler_bias | the doubler's base feeds ten times too long | spec:startup (the pair's idle current, input absent) |
+| secondary_in_phase | the secondary's second half wound the other way, so both emitter pairs are driven in phase | spec:main_tt in signoff/tripler.toml |
+| slow_doubler_bias | the doubler's base feeds ten times too long, in the schematic and the layout alike | spec:startup in signoff/tripler.toml (the pair's idle current, input absent) |
+| quad_collector_swap | one quad collector drawn onto the wrong output rail in layout/core.tcl | lvs in signoff/quad.toml |
 | no_startup_device | the bias block's start-up device left out | not caught, listed in signoff/pending (doc/notes/startup-without-kick.md) |
 
 The findings of the design review and the runs that cover them are in
