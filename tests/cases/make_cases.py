@@ -5,6 +5,8 @@
 import numpy as np
 from pathlib import Path
 
+from wrdata import write
+
 OUT = Path(__file__).resolve().parent
 FIN = 9e9
 AMP = {1: 0.005, 2: 0.01, 3: 0.3162, 4: 0.02, 5: 0.005}
@@ -30,15 +32,6 @@ vce_q2 = 1.1 + env * 0.45 * np.cos(w * t + np.pi)
 # forward B-C peaks at 0.25 V on q2, under a 0.5 V spike at 1 ns
 vbc_q1 = -0.6 + env * 0.3 * np.cos(w * t) + 1.1 * np.exp(-((t - 1e-9) / 0.1e-9) ** 2)
 vbc_q2 = -0.1 + env * 0.35 * np.cos(w * t + np.pi)
-
-def write(path, cols, names, rows=None):
-    lines = [" " + "".join(n.ljust(18) for n in names).rstrip() + " "]
-    data = np.column_stack(cols)
-    if rows is not None:
-        data = data[rows]
-    for r in data:
-        lines.append("".join(f"{x: .10e} " for x in r))
-    path.write_text("\n".join(lines) + "\n")
 
 cols = [t, vout, isup, vsup, fin, vce_q1, vce_q2, vbc_q1, vbc_q2]
 write(OUT / "chain_good.dat", cols, NAMES)

@@ -2,8 +2,11 @@
 # make_quiet_cases.py
 # Writes the broken quiet_*.dat cases for the post's tests
 # ----------------------------------------------------------------------------
-import numpy as np
 from pathlib import Path
+
+import numpy as np
+
+import wrdata
 
 OUT = Path(__file__).resolve().parent
 NAMES = ["time", "out", "quad_cm", "quad_diff", "col",
@@ -25,13 +28,7 @@ def columns(t):
     return [t, rings[3], 1.42 + rings[0], rings[1], 1.43 + rings[2], *kicks]
 
 def write(path, cols, rows=None):
-    lines = [" " + "".join(n.ljust(18) for n in NAMES).rstrip() + " "]
-    data = np.column_stack(cols)
-    if rows is not None:
-        data = data[rows]
-    for r in data:
-        lines.append("".join(f"{x: .10e} " for x in r))
-    path.write_text("\n".join(lines) + "\n")
+    wrdata.write(path, cols, NAMES, rows)
 
 # truncated at 14 ns, inside the last kick's spacing, at a line boundary and mid-line
 t = np.arange(0, 14e-9, 25e-12)
