@@ -158,7 +158,7 @@ plan's budgets are listed below.
 |---|---|---|
 | one chain run (tt, 9 GHz, extracted core), CPU | 17.8 s | 90 s |
 | one startup run (tt, three transients), CPU | 88 s | 90 s |
-| whole CI run of a clean clone, wall on 8 cores | CIWALL | 30 min |
+| whole CI run of a clean clone, wall on 8 cores | 11.1 min (663 s) | 30 min |
 
 The planted faults are listed below. Each is a patch applied to a copy of
 the project and rebuilt there.
