@@ -55,7 +55,9 @@ the quad are drawn by one Magic Tcl script.
 ## 2 Results
 
 The figures below come from the sign-off run `signoff run
-signoff/tripler.toml` of this commit. The doubler and the quad are
+signoff/tripler.toml` of commit 3484a84, which the CI run of commit
+d82ecdd repeated with every figure equal. The design has not changed since
+3484a84. The doubler and the quad are
 simulated as extracted from their layouts (capacitance only), and the
 bias, input buffer and output buffer as schematics with estimated wire
 loads between the blocks. signoff's own table marks every row "on the
@@ -106,8 +108,9 @@ GDS that `make layout` writes (doubler left, quad right).
 
 ![drawn core](doc/core_layout.png)
 
-The drawn cells and their figures from `signoff run` on their own
-configurations are listed below.
+The drawn cells and their figures from `signoff run
+signoff/doubler.toml` and `signoff run signoff/quad.toml` of commit
+3484a84 (extracted layouts) are listed below.
 
 | Cell | Area (um2) | Wiring (fF) | Block row | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
@@ -156,9 +159,9 @@ plan's budgets are listed below.
 
 | Run | Measured | Budget |
 |---|---|---|
-| one chain run (tt, 9 GHz, extracted core), CPU | 17.8 s | 90 s |
-| one startup run (tt, three transients), CPU | 88 s | 90 s |
-| whole CI run of a clean clone, wall on 8 cores | 11.1 min (663 s) | 30 min |
+| one chain run (tt, 9 GHz, extracted core), CPU of its run deck alone | 17.8 s | 90 s |
+| one startup run (tt, three transients, doubler extracted, quad schematic), CPU | 88 s | 90 s |
+| whole CI run of a clean clone of d82ecdd, wall on 8 cores | 10.7 min (639 s) | 30 min |
 
 The planted faults are listed below. Each is a patch applied to a copy of
 the project and rebuilt there.

@@ -19,3 +19,10 @@ current, so it is largest at fast_hot (about 0.16 V) and smallest at
 slow_cold. The peak VCE of the whole chain fell to 1.579 V at fast_hot and
 9.5 GHz. When the tail was later raised to hold 10 mA at slow_cold (see
 outbuf-tail-cold.md), the feed became 14 ohm.
+
+With the quad extracted, the output pair reached 1.641 V at ff, 1.575 V,
+-20 C and 9.5 GHz, where the PTAT tail and so the feed's drop are smallest.
+The feed is now 19 ohm (rppd 40 x 2.6 um), and the largest VCE over every
+corner, both temperature ends and the crossings is 1.578 V. It costs
+2.8 dB of HRR1 at fast_hot and 9.5 GHz (37.4 to 34.6 dBc), and more forward
+B-C on the output pair (forward-bc-bias.md).
