@@ -110,3 +110,71 @@ crossings: netlists layout
 	    doc/crossings.rst > build/crossings/crossings.rst
 	cp build/crossings/crossings.rst doc/crossings.rst
 	@sed -n '/^3.4 Misses/,$$p' build/crossings/results.rst
+
+# ---------------------------------------------------------------- records
+# Model runs too long for CI. Each target keeps signoff's output of every
+# run in build/records/NAME/, and python3 -m tripler.records writes
+# doc/records/NAME.csv and doc/records/NAME.log from it, failed runs
+# included. signoff sim exits 1 on a missed row as well as on a failed run,
+# so its status is only logged and the collector decides what failed.
+RECORD_JOBS    := 3
+RECORD_CORNERS := tt slow_cold fast_hot
+RECORD_DRIVES  := -6,-3,0,3,6
+AT_9GHZ        := --at fmin=9e9 --at fmax=9e9 --at points=1
+IMBALANCE_AXES := sec_l_pct=-5,-2,2,5 sec_k_pct=-5,-2,2,5 in_db=-1,-0.5,0.5,1 in_deg=-10,-5,5,10
+IMBALANCE_RUNS := balanced $(foreach axis,$(IMBALANCE_AXES),$(firstword $(subst =, ,$(axis))))
+MATPLOTLIB     := matplotlib==3.10.8
+
+# Shell helpers: record FOLDER COMMAND... runs the command with its output
+# into FOLDER.out, and design FOLDER notes the commit that the runs use.
+RECORD_SHELL = \
+    record() { out=$$1.out; shift; echo "$$ $$*" > $$out; \
+        { "$$@" 2>&1; echo "exit $$?"; } | tee -a $$out; }; \
+    design() { { echo "commit $$(git rev-parse --short HEAD)"; git status --short; } > $$1/design; }
+
+.PHONY: sweep imbalance datasheet
+
+sweep: netlists layout
+	rm -rf build/records/sweep
+	mkdir -p build/records/sweep doc/records
+	$(RECORD_SHELL); design build/records/sweep; \
+	for corner in $(RECORD_CORNERS); do \
+	    record build/records/sweep/$$corner signoff sim signoff/tripler.toml model \
+	        --corner $$corner --samples 0 --at drive_dbm=$(RECORD_DRIVES) \
+	        --at fmin=8e9 --at fmax=10e9 --at points=9 -j $(RECORD_JOBS) \
+	        --out build/records/sweep/$$corner; \
+	done
+	python3 -m tripler.records --target sweep --record doc/records/sweep.csv \
+	    build/records/sweep $(RECORD_CORNERS)
+
+imbalance: netlists layout
+	rm -rf build/records/imbalance
+	mkdir -p build/records/imbalance doc/records
+	$(RECORD_SHELL); design build/records/imbalance; \
+	record build/records/imbalance/balanced signoff sim signoff/tripler.toml model \
+	    --corner tt --samples 0 $(AT_9GHZ) -j $(RECORD_JOBS) \
+	    --out build/records/imbalance/balanced; \
+	for axis in $(IMBALANCE_AXES); do \
+	    record build/records/imbalance/$${axis%%=*} signoff sim signoff/tripler.toml model \
+	        --corner tt --samples 0 $(AT_9GHZ) --at $$axis -j $(RECORD_JOBS) \
+	        --out build/records/imbalance/$${axis%%=*}; \
+	done
+	python3 -m tripler.records --target imbalance --record doc/records/imbalance.csv \
+	    build/records/imbalance $(IMBALANCE_RUNS)
+
+# ---------------------------------------------------------------- datasheet
+# The curves of doc/plots/ from the sweep record and three runs of their
+# own at tt. matplotlib is pinned here, since CI never draws them.
+datasheet: netlists layout
+	@test -s doc/records/sweep.csv || { echo "doc/records/sweep.csv is missing (make sweep)"; exit 1; }
+	python3 -m pip install -q --disable-pip-version-check '$(MATPLOTLIB)'
+	rm -rf build/datasheet
+	mkdir -p build/datasheet doc/plots
+	$(RECORD_SHELL); design build/datasheet; \
+	record build/datasheet/chain signoff sim signoff/tripler.toml chain \
+	    --corner tt --samples 0 --at fin=9e9 -j $(RECORD_JOBS) --out build/datasheet/chain; \
+	record build/datasheet/startup signoff sim signoff/tripler.toml startup \
+	    --corner tt --samples 0 -j $(RECORD_JOBS) --out build/datasheet/startup; \
+	record build/datasheet/mismatch signoff sim signoff/tripler.toml chain \
+	    --corner tt --samples 20 --at fin=9e9 -j $(RECORD_JOBS) --out build/datasheet/mismatch
+	python3 doc/plots.py --sweep doc/records/sweep.csv --runs build/datasheet --out doc/plots
