@@ -1,0 +1,891 @@
+..  ---------------------------------------------------------------------------
+..  datasheet.rst
+..  Datasheet of the self-mixing frequency tripler
+..  ---------------------------------------------------------------------------
+
+==========================
+puretone-tripler datasheet
+==========================
+
+1 Description
+=============
+
+puretone-tripler is a hard IP block on IHP SG13G2 that multiplies an 8.5 to
+9.5 GHz differential clock by three, for an optical-link chip. A push-push
+doubler makes a 2f current from the input, and a double-balanced quad that
+the input switches at f mixes it with the input, so that the output at 3f
+covers 25.5 to 28.5 GHz. A series trap at f across the quad's load removes
+the lower sideband (2f - f), and a degenerated buffer drives a 100 ohm
+differential load. The doubler and the quad are drawn from kit PCells. The
+bias, the input buffer and the output buffer exist as schematics, and the
+transformer and the coils are lumped models of top-metal spirals that lie
+outside the drawn core.
+
+The block diagram is shown below with the nets of the top level.
+
+::
+
+                    ep, en             col, vfeed           s1, ct, s2
+    inp, inn --> inbuf --+--> doubler --------> xfmr primary ==> secondary --> quad emitters
+                         |      2f                                               |
+                         +---------------------------------------> quad bases, f |
+                                                                                 |
+                                        qp, qn, trap: load, tank and f trap <----+
+                                                  |
+                         outp, outn <-- outbuf <--+
+                         100 ohm        vfo feeds the output coils
+
+    bias --> ibuf, idbl, iquad, iout (PTAT, into a mirror input in each block)
+
+1.1 Input buffer
+----------------
+
+Each input is AC-coupled by a 2 pF MIM capacitor onto a 50 ohm rppd
+termination to vcc, which also biases the base of an npn13G2 emitter
+follower (Nx = 2). The coupling stays under 9 ohm at 8.5 GHz, so the source
+sees the termination alone. Each follower runs at 3 mA (1.5 mA an emitter,
+near peak fT) from an NMOS sink that copies ibuf 15 times. The followers'
+emitters (ep, en) drive the doubler and the quad's bases together, which
+keeps both switching loads off the terminations.
+
+1.2 Doubler
+-----------
+
+Two npn13G2 (Nx = 3 each) are driven in antiphase from ep and en, and their
+collectors are joined at col. Their currents at f cancel there, and the
+rectified 2f current flows in the transformer primary. The pair has no
+tail. Each device idles at about three times the current of a diode
+replica (Nx = 1) that carries idbl (100 uA), and under drive the pair
+draws about 5 mA, set by the drive. The
+replica reaches the bases through 2 kohm rppd feeds, which settle in about
+1 ns against the 0.5 pF coupling capacitors, so that the pair's bias
+follows a fast supply ramp. The primary is fed from vfeed, which sits
+100 ohm of rppd below vcc and is bypassed by 2 pF, so that the collectors
+stay low enough for the pair's peak VCE to stay under its rating at
+fast_hot.
+
+A 225 fF capacitor from col to ground tunes the 0.4 nH primary. The tuning
+sets the phase of the 2f current at the quad, and with it the level of the
+lower sideband at f, which is near its smallest with this value (*Phase of
+the 2f current at the quad*). The primary was cut from 0.6 to 0.4 nH
+because its swing put the pair's VCE over the rating fast and cold (*Doubler
+VCE over the rating in the fast cold crossing*). In the layout the pair is
+mirrored about its collector line, with the replica beside it.
+
+1.3 Transformer
+---------------
+
+The centre-tapped transformer has a 0.4 nH primary and a 0.6 nH secondary,
+coupled by k = 0.7 over the whole secondary. The two halves of the
+secondary (s1, s2) drive the quad's two emitter pairs in antiphase, and the
+centre tap (ct) returns the quad's DC tail current. The doubler and the
+quad therefore carry separate bias currents, and neither is stacked on the
+other.
+
+1.4 Quad, load and trap
+-----------------------
+
+Four npn13G2 (Nx = 2) form a double-balanced quad. Pair a (Q1, Q2) takes its
+emitters from s1 and pair b (Q3, Q4) from s2, with its collectors crossed.
+The bases are switched at f from ep and en through 0.94 pF, and are biased
+by a VBE-tracking string (2.2 kohm, diode, 2.2 kohm) that keeps the tail
+NMOS in saturation. The tail copies iquad 20 times (4 mA) into the centre
+tap. The quad multiplies the 2f current by its switching at f, which gives
+3f and the lower sideband at f. Because the quad is double-balanced, its
+DC tail current does not reach the output at f.
+
+Each collector (qp, qn) is loaded by a 200 ohm rppd to vcc, which sets the
+loaded Q of the 27 GHz tank near 3, and by a 3 nH coil to vcc that carries
+the DC (*Quad tank with no resistive load*). Across the collectors, a
+0.5 nH trap coil in series with 0.62 pF resonates at 9 GHz and shorts the
+lower sideband. Above f the trap coil is the main inductance of the 27 GHz
+tank. A 32 fF capacitor across the collectors centres the tank with the
+extracted wiring in place (*Quad tank detuned by the extracted wiring*). In
+the layout the four transistors sit in one row in the order Q1 Q3 Q4 Q2,
+so that each emitter pair has its centroid on the axis, and the collector
+rails change places once on the axis.
+
+1.5 Output buffer
+-----------------
+
+The quad's collectors drive a differential pair of npn13G2 (Nx = 8) through
+74 fF, which keeps the drive inside the pair's linear range. The pair is
+degenerated by 60 ohm of rppd between split emitters, each with its own
+NMOS tail that copies iout 21 times (7.5 mA a side at tt). A limiting pair
+was tried first and mixed 3f and 5f into f (2(3f) - 5f), which left HRR1
+at 21 dBc at the load (*Limiting output buffer remakes the fundamental*).
+The two tails carry 10.9 mA together at slow_cold, 15.1 mA at tt and
+21.1 mA at fast_hot.
+
+The collectors are the outputs. Their 0.5 nH load coils are fed from vfo,
+which sits 19 ohm of rppd below vcc and is bypassed by 5.4 pF. The drop
+follows the PTAT tail, which keeps the output pair's VCE under its rating
+both hot and at the fast cold corner with high supply (*Output buffer VCE
+above 1.6 V at fast_hot*).
+
+1.6 Bias and start-up
+---------------------
+
+The bias block is a delta-VBE PTAT core of a unit npn13G2 diode (Q1)
+against eight unit emitters (Q2A to Q2H), with VT ln 8 (about 54 mV at tt)
+across R1 (about 3.6 kohm) for 15 uA in the core, and an hv PMOS mirror.
+Four unit transistors (QRA to QRD) copy Q1 into an hv PMOS reference diode
+at 60 uA. Its four outputs give ibuf 200 uA, idbl 100 uA, iquad 200 uA and
+iout 400 uA at tt, and each block copies its own current in its own
+mirror. Every mirror gate has under 1 pF, so that the tails settle as
+fast as the bias outputs (*Design review of the tripler*, section 1,
+finding 5). Because the currents are PTAT, a tail carries about 0.74 times
+its typical current at slow_cold and 1.36 times at fast_hot.
+
+The start-up device (MP_kick) feeds the core's base line while a copy of
+the output current (MP_sense against a sink of about 7 uA) is below 33 to
+45 percent of its final value. At the operating point it carries under
+1 nA.
+
+2 Pins
+======
+
+The pins of the top cell are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 44 30
+
+   * - Pin
+     - Direction
+     - Description
+     - DC level
+   * - inp, inn
+     - input
+     - 8.5 to 9.5 GHz differential clock. 50 ohm to vcc on chip, behind a
+       2 pF series MIM capacitor.
+     - no DC path on chip, so the source's DC level is blocked
+   * - outp, outn
+     - output
+     - 25.5 to 28.5 GHz into 100 ohm differential. Collectors of the output
+       pair, each with a 0.5 nH load coil from vfo.
+     - 1.15 V at tt, 1.16 V at slow_cold, 1.13 V at fast_hot (input
+       absent)
+   * - vcc
+     - supply
+     - 1.5 V +/- 5 percent
+     -
+   * - gnd
+     - supply
+     - ground
+     - 0 V
+
+The output DC levels come from the operating point of a copy of the chain
+testbench of the sign-off run of commit 3484a84, with the input sources at
+0 V. In every testbench the load is a 100 ohm resistor between outp and
+outn, with no DC path to ground.
+
+3 Operating conditions
+======================
+
+3.1 Conditions
+--------------
+
+The tripler is specified under the conditions in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply, vcc
+     - 1.425
+     - 1.5
+     - 1.575
+     - V
+   * - Temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - Input frequency, f
+     - 8.5
+     - 9.0
+     - 9.5
+     - GHz
+   * - Output frequency, 3f
+     - 25.5
+     - 27.0
+     - 28.5
+     - GHz
+   * - Available input power, differential
+     -
+     - 0
+     -
+     - dBm
+   * - Source impedance, each side
+     -
+     - 50
+     -
+     - ohm
+   * - Load impedance, differential
+     -
+     - 100
+     -
+     - ohm
+
+The input is driven by two 50 ohm sources in antiphase, each 0.4472 V peak
+open-circuit, which is 0 dBm available from the differential source. The
+chain rows of section 4 are judged at this drive, and the curves of
+section 5 also cover -6 to +6 dBm.
+
+3.2 Simulated corners
+---------------------
+
+The rows of the specification are run at the three corners in the
+following table, except the rows that name a single corner. Passives and
+bipolars follow the transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 12 12 14 12
+
+   * - Corner
+     - Process
+     - vcc (V)
+     - Temp (C)
+     - res, cap
+     - hbt
+   * - tt
+     - tt
+     - 1.5
+     - 27
+     - typ
+     - typ
+   * - slow_cold
+     - ss
+     - 1.425
+     - -20
+     - wcs
+     - wcs
+   * - fast_hot
+     - ff
+     - 1.575
+     - 85
+     - bcs
+     - bcs
+
+The rows on VCE and forward B-C voltage run each corner at -20 and 85 C
+with the corner's own supply, because the doubler's swing is largest fast
+and cold and the feeds of the doubler and the output coils drop least in
+the cold. The mismatch row runs 20 samples of a fixed seed at tt.
+
+The chain, the bias ramp and the quiet testbench are also run at the
+crossings of supply, temperature and process, listed in the following
+table (*Crossing runs of the tripler*, section 1). slow_cold is repeated
+there so that every testbench has a run at the slow end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 12 12 14 12
+
+   * - Corner
+     - Process
+     - vcc (V)
+     - Temp (C)
+     - res, cap
+     - hbt
+   * - fast_hot_low
+     - ff
+     - 1.425
+     - 85
+     - bcs
+     - bcs
+   * - fast_cold_high
+     - ff
+     - 1.575
+     - -20
+     - bcs
+     - bcs
+   * - slow_fast_passives
+     - ss
+     - 1.425
+     - -20
+     - bcs
+     - wcs
+   * - fast_slow_passives
+     - ff
+     - 1.575
+     - 85
+     - wcs
+     - bcs
+
+4 Specification
+===============
+
+4.1 Tripler
+-----------
+
+The chain rows are judged at the drive and load of section 3.1, at 8.5,
+9.0 and 9.5 GHz input unless the row names one frequency. Limit is the
+row's bound. Typ is the row's figure at tt, which for a row over the
+band is its worst over the band there. Min and Max are the extremes over
+every corner, frequency, temperature end and mismatch sample that the row
+runs. A dash marks a figure that a row at a single point does not have, and
+an empty cell a figure not measured yet.
+
+The measured figures come from the sign-off run of commit 3484a84 on the
+tripler's sign-off configuration, which the CI run of commit d82ecdd
+repeated with every figure equal (*puretone-tripler*, section 2). In that run the doubler and the quad are
+simulated as extracted from their layouts (capacitance only), and the
+bias, input buffer and output buffer as schematics with estimated wire
+loads between the blocks. This is marked "extracted core" below. signoff's
+own table marks every row "on the schematic", because three of the five
+cells have no layout. The rows that the specification sets on the
+schematic (mismatch, start-up and power) are run on the extracted core,
+which is the harsher case.
+
+The rows of the specification and the project's own rows (vce_max to
+startup_slow) are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 11 8 8 8 7 12 12 10
+
+   * - Row
+     - Parameter
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Run
+     - Source
+     - Status
+   * - main_tt
+     - Third harmonic over every other output tone, tt, 9 GHz
+     - at least 10
+     - \-
+     - 29.07
+     - \-
+     - dB
+     - sign-off 3484a84
+     - extracted core
+     - met
+   * - main
+     - Third harmonic over every other output tone
+     - at least 10
+     - 21.07
+     - 26.11
+     - 33.69
+     - dB
+     - sign-off 3484a84
+     - extracted core
+     - met
+   * - cg
+     - Conversion gain, P(3f) out less P(f) available in
+     - at least -6
+     - -3.46
+     - -1.24
+     - 2.61
+     - dB
+     - sign-off 3484a84
+     - extracted core
+     - met
+   * - hrr1
+     - First-harmonic rejection, P(3f) less P(f) at the output
+     - at least 30
+     - 34.61
+     - 40.96
+     - 55.14
+     - dBc
+     - sign-off 3484a84
+     - extracted core
+     - met
+   * - hrr1_mismatch
+     - First-harmonic rejection, worst of 20 mismatch samples, tt
+     - at least 26
+     - 34.64
+     - 34.64
+     - 48.37
+     - dBc
+     - sign-off 3484a84
+     - extracted core
+     - met
+   * - hrr1_stretch
+     - First-harmonic rejection, stretch goal, tt
+     - at least 36
+     - 40.96
+     - 40.96
+     - 44.95
+     - dBc
+     - sign-off 3484a84
+     - extracted core
+     - met (stretch)
+   * - hrr2
+     - Second-harmonic rejection, P(3f) less P(2f) at the output
+     - at least 25
+     - 36.20
+     - 39.62
+     - 42.83
+     - dBc
+     - sign-off 3484a84
+     - extracted core
+     - met
+   * - flatness
+     - Conversion gain spread over the input band
+     - at most 4
+     -
+     -
+     -
+     - dB
+     - model bench, not run
+     - model
+     - not measured
+   * - startup
+     - Largest bias-current error from 20 ns after a 10 ns supply ramp
+     - at most 5
+     - 0.76
+     - 0.76
+     - 0.94
+     - \%
+     - sign-off 3484a84
+     - extracted core
+     - met
+   * - power
+     - Supply power, input driven, tt, 9 GHz
+     - at most 50
+     - \-
+     - 47.08
+     - \-
+     - mW
+     - sign-off 3484a84
+     - extracted core
+     - met
+   * - model_agreement
+     - Largest conversion-gain difference, model against transistors
+     - at most 1.5
+     -
+     -
+     -
+     - dB
+     - model bench, not run
+     - model
+     - not measured
+   * - noise_floor
+     - Additive output noise floor, estimate (section 7)
+     - none (stretch)
+     -
+     -
+     -
+     - dBc/Hz
+     - model bench, not run
+     - model
+     - not measured
+   * - vce_max
+     - Largest VCE of any npn13G2 in the chain, -20 and 85 C
+     - at most 1.6
+     - 1.363
+     - 1.524
+     - 1.571
+     - V
+     - sign-off 3484a84
+     - extracted core
+     - met
+   * - vbc_max
+     - Largest forward B-C voltage of any npn13G2 in the chain, -20 and
+       85 C
+     - at most 0.3
+     - 0.282
+     - 0.572
+     - 0.663
+     - V
+     - sign-off 3484a84
+     - extracted core
+     - missed (section 9)
+   * - window
+     - Largest window-to-window move of the chain figures
+     - at most 0.2
+     - 0.002
+     - 0.012
+     - 0.015
+     - dB
+     - sign-off 3484a84
+     - extracted core
+     - met
+   * - quiet
+     - Ringing decay after current kicks into the quad, the primary and the
+       output, input absent
+     - at least 40
+     - 88.19
+     - 89.99
+     - 100.80
+     - dB
+     - sign-off 3484a84
+     - extracted core
+     - met
+   * - startup_slow
+     - Largest bias output error after a 1 ms supply ramp from the off
+       state
+     - at most 5
+     - 0.00015
+     - 0.00024
+     - 0.00024
+     - \%
+     - sign-off 3484a84
+     - schematic (bias alone)
+     - met
+
+The worst figure of each row lies at the following points: main at
+fast_hot and 8.5 GHz, cg at slow_cold and 9.5 GHz, hrr1 at fast_hot and
+9.5 GHz, hrr1_mismatch in sample 7 at 9.5 GHz, hrr2 at slow_cold and
+9.5 GHz, startup at slow_cold, vce_max and vbc_max at fast_hot with -20 C
+and 9.5 GHz, window at fast_hot and 8.5 GHz, and quiet at slow_cold on the
+kick into the primary.
+
+Some of the rows need a word on how they are read. main compares the
+third harmonic's power at the load with the strongest of the first,
+second, fourth and fifth. The start-up error is the largest deviation of a
+period mean from its reference, from 20 ns after the ramp has ended, over
+the bias outputs, the followers' sinks, the doubler's replica, the quad's
+tail and the output buffer's tails. The ramp is run with the input on and
+with it absent. The quiet figure is the early swing over the late swing,
+in dB, of the ringing after 1 mA kicks of 40 ps into the quad's collectors
+(common and differential), the primary and the output. The window figure
+is the largest move of a chain figure between two windows of the same
+run. It counts cg, main and power, and a rejection only within 10 dB of
+its limit.
+
+4.2 Drawn cells
+---------------
+
+The doubler and the quad each have a sign-off configuration of their own,
+which requires zero DRC errors, an LVS match and a row on the block alone.
+Their areas and their block rows from the sign-off runs of commit 3484a84
+(extracted layouts, 9 GHz input) are listed in the following table. The
+doubler's block testbench is loaded by the drawn quad.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 12 34 12 8 8 8 6
+
+   * - Cell
+     - Area (um2)
+     - Row
+     - Parameter
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - doubler
+     - 4275
+     - i2f
+     - Peak 2f current into the transformer primary, 0 dBm input
+     - at least 2.7
+     - 5.73
+     - 6.95
+     - 7.76
+     - mA
+   * - quad
+     - 5221
+     - quad_third
+     - Third harmonic at the quad's collectors, differential peak, 3 mA
+       peak 2f drive
+     - at least 0.13
+     - 0.235
+     - 0.265
+     - 0.267
+     - V
+
+5 Curves
+========
+
+The curves against input frequency and drive come from the record of
+``make sweep`` (*Model records*, section 1). It runs the model bench at
+tt, slow_cold and fast_hot from 8.0 to 10.0 GHz in 9 points and from -6 to
++6 dBm, and the chain on transistors (extracted core) at 8.5, 9.0 and
+9.5 GHz beside it. The model is drawn as lines and the transistor points as
+markers. The spectrum, start-up and mismatch curves come from runs of
+``make datasheet`` at tt on the extracted core. The bottom line of every
+plot names the run that made it and its commit.
+
+5.1 Conversion gain against input frequency
+-------------------------------------------
+
+Conversion gain at 0 dBm input over 8.0 to 10.0 GHz at the three corners.
+The specified band is shaded and the cg row's limit is dashed.
+
+.. image:: plots/cg_vs_fin.png
+   :alt: Conversion gain against input frequency at tt, slow_cold and fast_hot
+
+5.2 Harmonic rejection against input frequency
+----------------------------------------------
+
+HRR1 (left) and HRR2 (right) at 0 dBm input over 8.0 to 10.0 GHz at the
+three corners, with the band shaded and each row's limit dashed.
+
+.. image:: plots/hrr_vs_fin.png
+   :alt: HRR1 and HRR2 against input frequency at tt, slow_cold and fast_hot
+
+5.3 Conversion gain against drive
+---------------------------------
+
+Conversion gain at 9 GHz input against the available differential input
+power from -6 to +6 dBm at the three corners, with the cg row's limit
+dashed.
+
+.. image:: plots/cg_vs_drive.png
+   :alt: Conversion gain against input drive at 9 GHz
+
+5.4 Output spectrum
+-------------------
+
+Power of the first to fifth harmonics into the 100 ohm load at tt, with
+9 GHz input at 0 dBm, from one chain run. The 3f line is drawn in red and
+each line carries its level in dBm.
+
+.. image:: plots/spectrum.png
+   :alt: Output spectrum at tt, 9 GHz input, 0 dBm
+
+5.5 Start-up
+------------
+
+Every current that the startup row reads, as its mean over each input
+period in percent of its final value, after the 10 ns supply ramp at tt.
+The left plot has the input on and the right plot has it absent. The
+region from 30 ns, where the row judges the currents, is shaded, and
+95 and 105 percent are dashed.
+
+.. image:: plots/startup.png
+   :alt: Block currents after a 10 ns supply ramp at tt, input on and absent
+
+5.6 HRR1 under mismatch
+-----------------------
+
+HRR1 of the 20 fixed-seed mismatch samples at tt and 9 GHz input, against
+the figure with no mismatch and the hrr1_mismatch row's limit. The row's
+worst sample lies at 9.5 GHz (section 4.1), which this plot does not show.
+
+.. image:: plots/hrr1_mismatch.png
+   :alt: HRR1 of 20 mismatch samples at tt and 9 GHz
+
+5.7 Drawn core
+--------------
+
+The doubler (left) and the quad (right) as drawn, rendered by
+``make picture`` from the GDS that ``make layout`` writes at commit
+3484a84. The large squares are MIM capacitors. The doubler covers 4275 um2 and the quad 5221 um2. The
+transformer, the coils and the other three blocks are not drawn.
+
+.. image:: core_layout.png
+   :alt: Layout of the doubler and the quad
+
+6 Supply power
+==============
+
+The supply power of each block at tt and 9 GHz input at 0 dBm is listed in
+the following table. The block figures come from the file supply.csv of
+the model bench's run at tt, which has not been made yet, so their cells
+are empty. The total is the power row of the sign-off run of commit
+3484a84.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 54 14
+
+   * - Block
+     - Contents
+     - Power (mW)
+   * - bias
+     - PTAT core, reference diode, output mirror and start-up
+     -
+   * - inbuf
+     - terminations, followers and their sinks
+     -
+   * - doubler
+     - push-push pair, replica and primary feed
+     -
+   * - quad
+     - quad, base bias, tail and load
+     -
+   * - outbuf
+     - output pair, tails, base bias and load-coil feed
+     -
+   * - total
+     - whole tripler, input driven
+     - 47.08
+
+The power row is set at tt only. In the same sign-off run the chain drew
+33.51 to 33.58 mW at slow_cold and 66.35 to 66.67 mW at fast_hot over the
+band.
+
+7 Additive noise
+================
+
+The additive noise floor near 3f is an estimate. ngspice has no periodic
+noise analysis, and its devices are silent in a transient run, so the
+noise of the driven chain cannot be simulated directly. The model bench
+instead runs .noise at each block's bias point with the input idle, at
+the output near 3f, at the current into the primary near 2f and at the
+doubler's input near f. It refers each density to the output through the
+model's gains, and divides the sum by the 3f carrier at the load. Noise
+that the switching quad folds from other harmonics is not part of it.
+
+The estimate at 9 GHz input is listed in the following table. Its figure
+is empty until the model bench has run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 14 14 14 12
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - Unit
+   * - Additive output noise floor near 3f, relative to the 3f carrier
+     -
+     -
+     -
+     - dBc/Hz
+
+8 Crossings
+===========
+
+The chain, the bias ramp and the quiet testbench were run at the crossing
+corners of section 3.2 and at slow_cold by ``make crossings`` on the
+extracted core (*Crossing runs of the tripler*, sections 3 and 4). CI
+holds the chain's rows there. The worst chain figures of the crossing runs
+of commit 3484a84 are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 10 36 14
+
+   * - Row
+     - Worst
+     - Unit
+     - Corner and input
+     - Status
+   * - cg
+     - -4.53
+     - dB
+     - slow_fast_passives, 8.5 GHz
+     - met
+   * - hrr1
+     - 33.81
+     - dBc
+     - fast_slow_passives, 9.5 GHz
+     - met
+   * - hrr2
+     - 36.20
+     - dBc
+     - slow_cold, 9.5 GHz
+     - met
+   * - lead
+     - 21.70
+     - dB
+     - fast_hot_low, 8.5 GHz
+     - met
+   * - vce_max
+     - 1.578
+     - V
+     - fast_slow_passives, 9.5 GHz
+     - met
+   * - vbc_max
+     - 0.663
+     - V
+     - fast_cold_high, 9.5 GHz
+     - missed at every corner
+   * - window
+     - 0.035
+     - dB
+     - fast_cold_high, 8.5 GHz
+     - met
+
+The rows and limits are those of the chain in section 4.1, and lead is
+the figure of the row main. The conversion gain has its smallest margin
+with slow transistors and fast passives. Supply power ranges from 33.51 mW
+(slow_cold) to 57.92 mW (fast_slow_passives). The bias ramp's error is at
+most 0.00036 percent (fast_hot_low), and every kick of the quiet testbench
+decays by at least 88.19 dB (slow_cold). These two testbenches have no row
+in the crossings.
+
+9 Known limits
+==============
+
+9.1 Misses
+----------
+
+The tripler is not signed off. The verdict of its sign-off configuration
+is open, because of the misses and the parts not built that are listed in
+the following table, each carried in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 56
+
+   * - Item
+     - Figure
+     - Reason
+   * - vbc_max, in the tripler's configuration and the crossings
+     - 0.663 V against at most 0.3 V (output pair, ff, 1.575 V, -20 C,
+       9.5 GHz)
+     - The output pair is an inverting stage, so its base and collector
+       swings add across B-C. At fast_hot its VCE and forward B-C together
+       need more than 1.9 V, so no bias point meets both the VCE rating and
+       0.3 V. In the bias core, the hv PMOS diode drops 0.97 V at ss and
+       -20 C and leaves the QR collectors 0.34 V below their bases. Three
+       attempts are recorded (*Forward B-C bias in the doubler, the output
+       buffer and the bias core*). The doubler's own forward B-C can be
+       brought to 0.27 V, but at 0.7 to 1.4 dB of conversion gain, which
+       the extracted core and the passives crossing need. A mend needs a
+       temperature-flat output tail and a lower-drop reference diode.
+   * - fault no_startup_device
+     - not caught by startup
+     - The bias core starts without its start-up device, by displacement
+       current in the 10 ns ramp and by the models' junction leakage in a
+       quasi-static ramp. No row can catch it without making the core less
+       able to start (*Bias core starts without its start-up device*). The
+       fault slow_doubler_bias shows that the startup row catches a slow
+       bias path.
+   * - flatness, model_agreement, noise_floor
+     - not measured
+     - The model bench has not run yet.
+   * - model fault
+     - not planted
+     - The planted fault that moves a figure of the model waits for the
+       model.
+
+The other two planted faults are caught on the extracted core:
+secondary_in_phase by main_tt and slow_doubler_bias by startup. The fault
+quad_collector_swap is caught by LVS in the quad's own configuration.
+
+9.2 Limits of the models
+------------------------
+
+The coils and the transformer are lumped models with Q = 10 at the
+frequency each part works at, with loss as a series resistance and 10 fF
+from each winding end to ground. They stand for top-metal spirals that are
+not drawn, and have no electromagnetic model.
+
+Extraction is of capacitance only. The wiring of the doubler and the quad
+adds no resistance or inductance in any run.
+
+Three of the five cells (bias, inbuf, outbuf) are schematics, and the
+wiring between blocks is an estimate of 5 to 20 fF a net. The quad's tank
+is steep, about 1.5 dB of conversion gain at a band edge for 0.4 um on the
+side of its 32 fF capacitor, so the drawn output stage, top level and
+spirals will move it and will need the same retune (*Quad tank detuned by
+the extracted wiring*).
+
+Mismatch is run at tt only, with 20 samples of one seed. Supply power is
+specified at tt only (section 6).
+
+9.3 No logic
+------------
+
+The IP has no logic that acts during a run. It has no registers, no
+control inputs and no timing arcs, so there is no logic testbench, no
+Icarus test and no OpenROAD flow, and signoff's logic, Liberty and arc
+checks report not applicable.
