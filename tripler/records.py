@@ -75,7 +75,8 @@ def read_output(path, bench=BENCH):
 
     The file holds "$ COMMAND", signoff's own lines and "exit STATUS", as the
     record targets write it. Each run's point and summary are kept under the
-    name of its folder.
+    name of its folder, and a group of mismatch samples under that name and
+    " mismatch".
     """
     path = Path(path)
     try:
@@ -93,7 +94,7 @@ def read_output(path, bench=BENCH):
     for line in lines[1:-1]:
         match = RUN_LINE.fullmatch(line)
         if match and match[1] == bench:
-            runs[folder_name(match[2])] = (match[2], match[4])
+            runs[folder_name(match[2]) + (match[3] or "")] = (match[2], match[4])
     return Output(lines[0][2:], lines[1:-1], runs, int(finish[1]))
 
 
