@@ -142,6 +142,12 @@ def test_flatness_rejects_nan():
         model.flatness(dict(zip(BAND_POINTS, [-1.0, math.nan, -1.5, -1.0, -2.0])))
 
 
+def test_noise_over_carrier():
+    # 1e-16 V^2/Hz against a 1 V peak carrier (0.5 V^2) is -156.99 dBc/Hz.
+    assert model.dbc_hz(1e-16, 1.0) == pytest.approx(-156.99, abs=0.01)
+    assert model.dbc_hz(1e-16, 2.0) == pytest.approx(-163.01, abs=0.01)
+
+
 # ---------------------------------------------------------------- agreement
 
 CHAIN = {8.5e9: -1.2, 9.0e9: 0.6, 9.5e9: 0.3}

@@ -183,8 +183,8 @@ def simulate(runner, fin, small):
 
 # ---------------------------------------------------------------- noise
 
-def noise_dbc_hz(t, small, fin, densities):
-    """Additive output noise near 3f over the 3f carrier, an estimate.
+def noise_terms(t, small, fin, densities):
+    """Output noise densities near 3f (V^2/Hz), each referred from its block.
 
     Each density is taken at the operating point and referred to the output
     through the model's gains: the output section through the buffer's
@@ -192,15 +192,19 @@ def noise_dbc_hz(t, small, fin, densities):
     near 2f through the transformer, quad, load and buffer, and the noise at
     the doubler's input near f through the doubler's incremental gain.
     """
-    out = tones(t)
     v_lo = t.a_in * t.source
     buffer_ss = (blocks.at(small, "out_p", 3 * fin) - blocks.at(small, "out_n", 3 * fin)) / t.z_d[3]
     to_output = t.a_out[3] * t.z_d[3] * t.c[3] * t.t_x
+    return {
+        "output":  abs(t.a_out[3] / buffer_ss) ** 2 * densities["output"],
+        "primary": abs(to_output) ** 2 * densities["primary"],
+        "lo":      abs(to_output * 2 * t.g_dbl * v_lo) ** 2 * densities["lo"],
+    }
 
-    total = (abs(t.a_out[3] / buffer_ss) ** 2 * densities["output"]
-             + abs(to_output) ** 2 * densities["primary"]
-             + abs(to_output * 2 * t.g_dbl * v_lo) ** 2 * densities["lo"])
-    return db(total / (abs(out[3]) ** 2 / 2), "noise_dbc_hz")
+
+def dbc_hz(density, carrier):
+    """A noise density at the load over the carrier's power, per hertz."""
+    return db(density / (abs(carrier) ** 2 / 2), "noise_dbc_hz")
 
 
 def rppd_share(contributions, total):
@@ -318,7 +322,10 @@ def run(folder, header, netlist, corner, vdd, drive, grid, root="."):
         lines.append(f"hrr2_dbc = {min(results[f]['hrr2_dbc'] for f in in_band):.3f}")
     if chain:
         lines.append(f"cg_error_db = {cg_error(cg, {f: c['cg_db'] for f, c in chain.items()}):.3f}")
-    lines.append(f"noise_dbc_hz = {noise_dbc_hz(model[centre], small, centre, densities):.2f}")
+    terms = noise_terms(model[centre], small, centre, densities)
+    carrier = tones(model[centre])[3]
+    lines.append(f"noise_dbc_hz = {dbc_hz(sum(terms.values()), carrier):.2f}")
+    lines += [f"noise_{name}_dbc_hz = {dbc_hz(value, carrier):.2f}" for name, value in terms.items()]
     lines.append(f"rppd_noise_pct = {100 * rppd_share(contributions, densities['output']):.3f}")
 
     rows = []
