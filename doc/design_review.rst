@@ -329,3 +329,45 @@ doc/crossings.rst.
        37 fF, which puts the worst CG over the locked corners at -3.46 dB
        and at the passives crossing at about -4.5 dB.
      - rows cg in both configurations
+
+6 Findings on the model
+=======================
+
+The plan for the model was read for cases in which the comparison with
+the transistors would pass a wrong model or miss a change in the design.
+The findings, their fixes and their cover are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - cg_error_db written as model less transistors prints -5 dB for a
+       model 5 dB below the transistors, which meets a row of at most
+       1.5 dB.
+     - serious
+     - cg_error_db is the largest absolute difference over 8.5, 9.0 and
+       9.5 GHz, from chain runs that the model bench makes at the same
+       corner.
+     - tests/test_model.py (a model 1.2 dB above and one 1.2 dB below
+       the transistors give the same figure, and both orders of a mixed
+       set pick the largest); row model_agreement at every corner.
+   * - 22
+     - A model that types the transformer's L, k and Q again moves only
+       the chain when a fault or an imbalance changes spice/, and the
+       comparison then fails, or passes for the wrong reason.
+     - moderate
+     - The model types no passive value. Its block runs take the
+       transformer, coils and trap from spice/tripler.sp and
+       spice/passives.sp, and its chain runs use the same copy of
+       spice/passives.sp, into which the imbalance record writes the
+       secondary's imbalance.
+     - the fault trap_coil_short (a spice/ slip caught by spec:flatness
+       with the model within 0.31 dB of the chain); the imbalance record
+       doc/records/imbalance.csv, model and chain side by side.

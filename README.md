@@ -55,9 +55,9 @@ the quad are drawn by one Magic Tcl script.
 ## 2 Results
 
 The figures below come from the sign-off run `signoff run
-signoff/tripler.toml` of commit 3484a84, which the CI run of commit
-d82ecdd repeated with every figure equal. The design has not changed since
-3484a84. The doubler and the quad are
+signoff/tripler.toml` of commit f4fe3f5, the first with the model bench.
+Its chain, start-up and quiet figures equal those of commit 3484a84,
+because the circuit has not changed since. The doubler and the quad are
 simulated as extracted from their layouts (capacitance only), and the
 bias, input buffer and output buffer as schematics with estimated wire
 loads between the blocks. signoff's own table marks every row "on the
@@ -75,8 +75,9 @@ chain entry is the worst over 8.5, 9.0 and 9.5 GHz input at 0 dBm.
 | HRR2 (dBc) | at least 25 | 39.62 | 36.20 | 40.39 | extracted |
 | Bias-current error from 30 ns after a 10 ns ramp (%) | at most 5 | 0.76 | 0.94 | 0.77 | extracted |
 | Supply power, 9 GHz (mW) | at most 50 | 47.08 | | | extracted |
-| Gain flatness, model (dB) | at most 4 | | | | not built |
-| Model against transistors (dB) | at most 1.5 | | | | not built |
+| Gain flatness, 8.5 to 9.5 GHz (dB) | at most 4 | 1.88 | 1.96 | 3.12 | model |
+| Model CG against the chain's (dB) | at most 1.5 | 0.32 | 0.19 | 0.24 | model and extracted |
+| Additive noise floor near 3f, estimate (dBc/Hz) | none | -150.7 | -149.6 | -151.2 | model |
 | 3f over every other output tone (dB) | at least 10 | 26.11 | 30.97 | 21.07 | extracted |
 | Largest VCE, -20 and 85 C (V) | at most 1.6 | 1.524 | 1.434 | 1.571 | extracted |
 | Largest forward B-C, -20 and 85 C (V) | at most 0.3 | 0.572 | 0.446 | 0.663 | extracted, unmet |
@@ -90,7 +91,7 @@ passives and HBT). The rows of VCE and forward B-C are also run at -20 and
 85 C at every process corner. The largest forward B-C voltage misses its
 row of 0.3 V on the output pair and the bias core's mirror after three
 recorded attempts (doc/notes/forward-bc-bias.md), and stands in
-signoff/pending with its best figure. The model's rows are not built yet.
+signoff/pending with its best figure.
 
 The same benches at the crossings of supply, temperature and process
 (fast and hot at low supply, fast and cold at high supply, and the
@@ -122,6 +123,69 @@ that each emitter pair has its centroid on the axis, and its collector
 rails change places once on the axis. The doubler's pair is mirrored about
 its collector line with the replica beside it.
 
+### 2.2 Model
+
+tripler/model.py builds the output tones from the blocks' transfers, each
+taken from a block run at the corner of the sign-off run, with the doubler
+and quad extracted (tripler/blocks.py). The front run drives the input
+buffer from the two 50 ohm sources and loads it with the doubler and the
+quad, and it gives the buffer's gain a_in and the doubler's 2f current into
+the primary per squared drive, g_dbl. The quad run switches the quad from
+the same source and buffer, drives the primary at its port with the
+doubler's 2f and 4f current from the front run, and holds the quad's
+collectors at their operating levels. It gives the transformer's emitter
+current per primary current, t_x, and the quad's short-circuit output
+current per emitter current at each harmonic, differential (c_k) and
+common-mode (m_k). A small-signal run at the operating point gives the quad
+load's transimpedance with its trap, the quad's own capacitance and the
+output buffer's input (Z_d, and Z_c for common mode). The output-buffer
+run feeds those currents into the quad load and gives the buffer's gain
+into its tank and 100 ohm at each harmonic, a_out, with the 3f carrier
+present. The tone at k f is then
+
+    V_o(k) = a_out(k) [Z_d(k) c_k + Z_c(k) m_k] t_x g_dbl (a_in V_s)^2
+
+No value is fitted to a chain run, and no passive value is typed in the
+model. The transformer, coils and trap come from spice/, so a slip there
+moves the model and the chain alike. The model bench runs the chain
+itself at 8.5, 9.0 and 9.5 GHz at the same corner for its comparison. Its
+figures from the sign-off run of commit f4fe3f5 are listed below (CG in
+dB, model against chain).
+
+| Corner | 8.5 GHz | 9.0 GHz | 9.5 GHz | HRR1, model / chain (dBc) | HRR2, model / chain (dBc) |
+|---|---|---|---|---|---|
+| tt | -0.92 / -1.24 | 0.82 / 0.62 | 0.43 / 0.31 | 40.96 / 40.96 | 39.17 / 39.62 |
+| slow_cold | -2.44 / -2.63 | -1.54 / -1.63 | -3.50 / -3.46 | 38.32 / 38.58 | 35.76 / 36.20 |
+| fast_hot | -0.27 / -0.49 | 1.99 / 1.80 | 2.85 / 2.61 | 34.47 / 34.61 | 39.23 / 40.39 |
+
+The noise floor is an estimate, because ngspice has no periodic noise
+analysis and its devices are silent in transient. Three .noise runs at the
+operating point give the output section's noise at 3f, the doubler's noise
+current into the primary near 2f (across a noiseless sense resistor) and
+the noise at the doubler's input near f, and each is referred to the load
+through the model's gains at 9 GHz. At tt they give -152.6, -158.5 and
+-158.0 dBc/Hz, -150.7 dBc/Hz in all. The rppd resistors make 6.8 percent of
+the output section's noise, which the bench checks is above zero.
+
+The supply current of each block under drive at tt and 9 GHz, read at its
+vcc pin in the front run (the quad's with its load coils, the output buffer
+idle with its fixed tails), is listed below from the same run.
+
+| Block | Current (mA) | Power (mW) |
+|---|---|---|
+| bias | 0.99 | 1.49 |
+| inbuf | 6.53 | 9.79 |
+| doubler | 4.71 | 7.06 |
+| quad | 4.22 | 6.32 |
+| outbuf | 15.21 | 22.82 |
+| total | 31.65 | 47.48 |
+
+The model over 8.0 to 10.0 GHz and -6 to +6 dBm, with chain points, is
+recorded in doc/records/sweep.csv (`make sweep`), and HRR1 and HRR2
+against the imbalance of the secondary's halves and of the input in
+doc/records/imbalance.csv (`make imbalance`). Each record names the
+command and commit that made it, and keeps failed runs.
+
 ## 3 Use
 
 The main job netlists the leaf cells and runs the chain bench at the
@@ -138,12 +202,16 @@ The other targets are listed below.
 | `make test` | runs the tests of the project's own measurements |
 | `make signoff` | runs `signoff run` on each configuration in signoff/, as CI does |
 | `make crossings` | runs the chain, bias ramp and quiet benches at the crossing corners and rewrites the results in doc/crossings.rst (outside CI) |
+| `make sweep` | runs the model over 8.0 to 10.0 GHz and -6 to +6 dBm at tt, slow_cold and fast_hot, with chain points, into doc/records/sweep.csv (outside CI) |
+| `make imbalance` | runs the model and the chain at tt and 9 GHz with the secondary's halves and the input unbalanced, into doc/records/imbalance.csv (outside CI) |
+| `make datasheet` | draws the datasheet's curves into doc/plots/ from the sweep record and its own runs at tt (outside CI, matplotlib 3.10.8) |
 
 ## 4 Tools
 
 The project needs the `signoff` command, ngspice 45, xschem, Magic, the
 KLayout Python module in $PYTHON_EXE, the IHP SG13G2 PDK under $PDK_ROOT,
-GNU make, and Python 3.11 with numpy and pytest. `signoff run` judges every
+GNU make, and Python 3.11 with numpy and pytest. `make datasheet` also
+installs matplotlib 3.10.8, which CI does not use. `signoff run` judges every
 row of the specification, runs DRC, LVS and extraction on the drawn cells,
 and its last line is the verdict. Only SIGNOFF PASS is signed off. Rows and
 parts not met or not built yet are listed in signoff/pending, which CI
@@ -171,7 +239,13 @@ the project and rebuilt there.
 | secondary_in_phase | the secondary's second half wound the other way, so both emitter pairs are driven in phase | spec:main_tt in signoff/tripler.toml |
 | slow_doubler_bias | the doubler's base feeds ten times too long, in the schematic and the layout alike | spec:startup in signoff/tripler.toml (the pair's idle current, input absent) |
 | quad_collector_swap | one quad collector drawn onto the wrong output rail in layout/core.tcl | lvs in signoff/quad.toml |
+| trap_coil_short | the trap coil entered as 0.4 nH in place of 0.5 nH in spice/tripler.sp | spec:flatness in signoff/tripler.toml (the model, which reads the coil from spice/) |
 | no_startup_device | the bias block's start-up device left out | not caught, listed in signoff/pending (doc/notes/startup-without-kick.md) |
+
+The tripler has no logic that acts during a run: it has no control input
+and no digital state. There is therefore no logic bench, no reset test in
+Icarus and no OpenROAD flow, and signoff reports its logic and timing
+checks as not applicable.
 
 The findings of the design review and the runs that cover them are in
 doc/design_review.rst. Each design failure met on the way is in doc/notes/
