@@ -333,9 +333,10 @@ every corner, frequency, temperature end and mismatch sample that the row
 runs. A dash marks a figure that a row at a single point does not have, and
 an empty cell a figure not measured yet.
 
-The measured figures come from the sign-off run of commit 3484a84 on the
-tripler's sign-off configuration, which the CI run of commit d82ecdd
-repeated with every figure equal (*puretone-tripler*, section 2). In that
+The measured figures come from the sign-off run of commit f4fe3f5 on the
+tripler's sign-off configuration, the first with the model bench. Its
+chain, start-up and quiet figures equal those of commit 3484a84, because
+the circuit has not changed since (*puretone-tripler*, section 2). In that
 run the doubler and the quad are simulated as extracted from their layouts
 (capacitance only), and the bias, input buffer and output buffer as
 schematics with estimated wire loads between the blocks. This is marked
@@ -368,7 +369,7 @@ startup_slow) are listed in the following table.
      - 29.07
      - \-
      - dB
-     - sign-off 3484a84
+     - sign-off f4fe3f5
      - extracted core
      - met
    * - main
@@ -378,7 +379,7 @@ startup_slow) are listed in the following table.
      - 26.11
      - 33.69
      - dB
-     - sign-off 3484a84
+     - sign-off f4fe3f5
      - extracted core
      - met
    * - cg
@@ -388,7 +389,7 @@ startup_slow) are listed in the following table.
      - -1.24
      - 2.61
      - dB
-     - sign-off 3484a84
+     - sign-off f4fe3f5
      - extracted core
      - met
    * - hrr1
@@ -398,7 +399,7 @@ startup_slow) are listed in the following table.
      - 40.96
      - 55.14
      - dBc
-     - sign-off 3484a84
+     - sign-off f4fe3f5
      - extracted core
      - met
    * - hrr1_mismatch
@@ -408,7 +409,7 @@ startup_slow) are listed in the following table.
      - 34.64
      - 48.37
      - dBc
-     - sign-off 3484a84
+     - sign-off f4fe3f5
      - extracted core
      - met
    * - hrr1_stretch
@@ -418,7 +419,7 @@ startup_slow) are listed in the following table.
      - 40.96
      - 44.95
      - dBc
-     - sign-off 3484a84
+     - sign-off f4fe3f5
      - extracted core
      - met (stretch)
    * - hrr2
@@ -428,19 +429,19 @@ startup_slow) are listed in the following table.
      - 39.62
      - 42.83
      - dBc
-     - sign-off 3484a84
+     - sign-off f4fe3f5
      - extracted core
      - met
    * - flatness
      - Conversion gain spread over the input band
      - at most 4
-     -
-     -
-     -
+     - 1.88
+     - 1.88
+     - 3.12
      - dB
-     - model bench, not run
+     - sign-off f4fe3f5
      - model
-     - not measured
+     - met
    * - startup
      - Largest bias-current error from 20 ns after a 10 ns supply ramp
      - at most 5
@@ -448,7 +449,7 @@ startup_slow) are listed in the following table.
      - 0.76
      - 0.94
      - \%
-     - sign-off 3484a84
+     - sign-off f4fe3f5
      - extracted core
      - met
    * - power
@@ -458,29 +459,29 @@ startup_slow) are listed in the following table.
      - 47.08
      - \-
      - mW
-     - sign-off 3484a84
+     - sign-off f4fe3f5
      - extracted core
      - met
    * - model_agreement
      - Largest conversion-gain difference, model against transistors
      - at most 1.5
-     -
-     -
-     -
+     - 0.19
+     - 0.32
+     - 0.32
      - dB
-     - model bench, not run
+     - sign-off f4fe3f5
      - model
-     - not measured
+     - met
    * - noise_floor
      - Additive output noise floor, estimate (section 7)
      - none (stretch)
-     -
-     -
-     -
+     - -151.2
+     - -150.7
+     - -149.6
      - dBc/Hz
-     - model bench, not run
+     - sign-off f4fe3f5
      - model
-     - not measured
+     - estimate, gates nothing
    * - vce_max
      - Largest VCE of any npn13G2 in the chain, -20 and 85 C
      - at most 1.6
@@ -488,7 +489,7 @@ startup_slow) are listed in the following table.
      - 1.524
      - 1.571
      - V
-     - sign-off 3484a84
+     - sign-off f4fe3f5
      - extracted core
      - met
    * - vbc_max
@@ -499,7 +500,7 @@ startup_slow) are listed in the following table.
      - 0.572
      - 0.663
      - V
-     - sign-off 3484a84
+     - sign-off f4fe3f5
      - extracted core
      - missed (section 9)
    * - window
@@ -509,7 +510,7 @@ startup_slow) are listed in the following table.
      - 0.012
      - 0.015
      - dB
-     - sign-off 3484a84
+     - sign-off f4fe3f5
      - extracted core
      - met
    * - quiet
@@ -520,7 +521,7 @@ startup_slow) are listed in the following table.
      - 89.99
      - 100.80
      - dB
-     - sign-off 3484a84
+     - sign-off f4fe3f5
      - extracted core
      - met
    * - startup_slow
@@ -531,7 +532,7 @@ startup_slow) are listed in the following table.
      - 0.00024
      - 0.00024
      - \%
-     - sign-off 3484a84
+     - sign-off f4fe3f5
      - schematic (bias alone)
      - met
 
@@ -686,41 +687,65 @@ three blocks are not drawn.
 6 Supply power
 ==============
 
-The supply power of each block at tt and 9 GHz input at 0 dBm is listed in
-the following table. The block figures come from the file supply.csv of
-the model bench's run at tt, which has not been made yet, so their cells
-are empty. The total is the power row of the sign-off run of commit
-3484a84.
+The supply current of each block at 9 GHz input at 0 dBm is listed in the
+following table, from the file supply.csv of the model bench in the
+sign-off run of commit f4fe3f5. Each current is read at the block's vcc
+pin in the model's front run, the quad's together with its load coils. The
+output buffer idles in that run, but its tails are fixed sinks, so its mean
+current is the driven one. The total is that run's supply, which is
+0.4 mW above the chain's power row (47.08 mW) at tt.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 54 14
+   :widths: 14 38 12 12 12 12
 
    * - Block
      - Contents
-     - Power (mW)
+     - tt (mA)
+     - tt (mW)
+     - slow_cold (mW)
+     - fast_hot (mW)
    * - bias
      - PTAT core, reference diode, output mirror and start-up
-     -
+     - 0.99
+     - 1.49
+     - 1.05
+     - 2.13
    * - inbuf
      - terminations, followers and their sinks
-     -
+     - 6.53
+     - 9.79
+     - 6.69
+     - 14.28
    * - doubler
      - push-push pair, replica and primary feed
-     -
+     - 4.71
+     - 7.06
+     - 6.03
+     - 8.19
    * - quad
-     - quad, base bias, tail and load
-     -
+     - quad, base bias, tail and load coils
+     - 4.22
+     - 6.32
+     - 4.39
+     - 9.08
    * - outbuf
      - output pair, tails, base bias and load-coil feed
-     -
+     - 15.21
+     - 22.82
+     - 15.61
+     - 33.32
    * - total
      - whole tripler, input driven
-     - 47.08
+     - 31.65
+     - 47.48
+     - 33.78
+     - 67.00
 
-The power row is set at tt only. In the same sign-off run the chain drew
-33.51 to 33.58 mW at slow_cold and 66.35 to 66.67 mW at fast_hot over the
-band.
+The bias block's figure includes the reference currents that it delivers
+to the other blocks' mirrors. The power row is set at tt only. In the same
+sign-off run the chain drew 33.51 to 33.58 mW at slow_cold and 66.35 to
+66.67 mW at fast_hot over the band.
 
 7 Additive noise
 ================
@@ -729,13 +754,16 @@ The additive noise floor near 3f is an estimate. ngspice has no periodic
 noise analysis, and its devices are silent in a transient run, so the
 noise of the driven chain cannot be simulated directly. The model bench
 instead runs .noise at each block's bias point with the input idle, at
-the output near 3f, at the current into the primary near 2f and at the
-doubler's input near f. It refers each density to the output through the
-model's gains, and divides the sum by the 3f carrier at the load. Noise
-that the switching quad folds from other harmonics is not part of it.
+the output near 3f, at the current into the primary near 2f (across a
+noiseless sense resistor) and at the doubler's input near f. It refers
+each density to the output through the model's gains at 9 GHz, and divides
+the sum by the 3f carrier at the load. The output section is referred
+through the output buffer's large-signal gain over its small-signal gain,
+because the buffer limits. Noise that the switching quad folds from other
+harmonics is not part of the estimate.
 
-The estimate at 9 GHz input is listed in the following table. Its figure
-is empty until the model bench has run.
+The estimate from the sign-off run of commit f4fe3f5 is listed in the
+following table, with the share of each path.
 
 .. list-table::
    :header-rows: 1
@@ -747,10 +775,29 @@ is empty until the model bench has run.
      - fast_hot
      - Unit
    * - Additive output noise floor near 3f, relative to the 3f carrier
-     -
-     -
-     -
+     - -150.7
+     - -149.6
+     - -151.2
      - dBc/Hz
+   * - from the output section (quad load, output buffer) at 3f
+     - -152.6
+     - -151.2
+     - -153.2
+     - dBc/Hz
+   * - from the doubler's current into the primary near 2f
+     - -158.5
+     - -157.7
+     - -159.0
+     - dBc/Hz
+   * - from the doubler's input near f
+     - -158.0
+     - -158.1
+     - -157.9
+     - dBc/Hz
+
+The rppd resistors make 6.8 percent of the output section's noise at
+every corner, so the kit's resistor model is noisy in .noise, which the
+bench requires.
 
 8 Crossings
 ===========
