@@ -75,30 +75,30 @@ def idle_source_lines():
 # ---------------------------------------------------------------- netlist pieces
 
 def passives_text(drive, root="."):
-    """spice/passives.sp, with the secondary imbalance written into xfmr."""
+    """spice/passives.sp, with the secondary imbalance written into xfmr.
+
+    The first half's inductance and its loss move together, so that its Q
+    stays, and its coupling to the primary moves on its own.
+    """
     text = (Path(root) / PASSIVES).read_text()
     if drive.sec_l_pct == 0 and drive.sec_k_pct == 0:
         return text
 
     scale_l = 1 + drive.sec_l_pct / 100
     scale_k = 1 + drive.sec_k_pct / 100
-    edits = [
-        (r"(?m)^(Ls1\s+\S+\s+\S+\s+)\{([^}]*)\}", rf"\1{{(\2)*{scale_l:.6g}}}"),
-        (r"(?m)^(Rs1\s+\S+\s+\S+\s+)\{([^}]*)\}", rf"\1{{(\2)*{scale_l:.6g}}}"),
-        (r"(?m)^(Kps1\s+\S+\s+\S+\s+)(\S+)", None),
-    ]
-    for pattern, replacement in edits:
-        if replacement is None:
-            found = re.search(pattern, text)
-            if not found:
-                raise BlockError(f"{PASSIVES}: no line {pattern!r} to unbalance")
-            coupling = float(found[2]) * scale_k
-            text = text[:found.start(2)] + f"{coupling:.6g}" + text[found.end(2):]
-            continue
-        text, count = re.subn(pattern, replacement, text)
-        if count != 1:
-            raise BlockError(f"{PASSIVES}: {count} lines match {pattern!r}, expected one")
-    return text
+    for element in ("Ls1", "Rs1"):
+        text = one_edit(text, rf"(?m)^({element}\s+\S+\s+\S+\s+)\{{([^}}]*)\}}",
+                        lambda found: f"{found[1]}{{({found[2]})*{scale_l:.6g}}}")
+    return one_edit(text, r"(?m)^(Kps1\s+\S+\s+\S+\s+)(\S+)",
+                    lambda found: f"{found[1]}{float(found[2]) * scale_k:.6g}")
+
+
+def one_edit(text, pattern, replace):
+    """Apply replace to the single match of pattern, which must exist."""
+    found = list(re.finditer(pattern, text))
+    if len(found) != 1:
+        raise BlockError(f"{PASSIVES}: {len(found)} lines match {pattern!r}, expected one")
+    return text[:found[0].start()] + replace(found[0]) + text[found[0].end():]
 
 
 def top_body(root="."):

@@ -176,7 +176,7 @@ def phasor(run, name, order):
 def simulate(runner, fin, small):
     """The three large-signal block runs at one input frequency, in chain order."""
     front = blocks.front(runner, fin)
-    quad = blocks.quad(runner, fin, {2: front["primary"][2], 4: front["primary"][4]}, small["levels"])
+    quad = blocks.quad(runner, fin, front["primary"], small["levels"])
     outbuf = blocks.outbuf(runner, fin, quad["sink_p"], quad["sink_n"])
     return transfers(front, small, quad, outbuf, fin), front["mean"]
 

@@ -131,8 +131,8 @@ and quad extracted (tripler/blocks.py). The front run drives the input
 buffer from the two 50 ohm sources and loads it with the doubler and the
 quad, and it gives the buffer's gain a_in and the doubler's 2f current into
 the primary per squared drive, g_dbl. The quad run switches the quad from
-the same source and buffer, drives the primary at its port with the
-doubler's 2f and 4f current from the front run, and holds the quad's
+the same source and buffer, drives the primary at its port with every
+harmonic of the doubler's current from the front run, and holds the quad's
 collectors at their operating levels. It gives the transformer's emitter
 current per primary current, t_x, and the quad's short-circuit output
 current per emitter current at each harmonic, differential (c_k) and

@@ -17,8 +17,16 @@ switching at f into 3f as well as 2f with f, and the two add.
 
 The quad run drives the primary with both the 2f and the 4f phasor of the
 front run's primary current. The quad's conversion c_k in tripler/model.py
-is taken with both present and referred to the 2f emitter current, which
-the model documents.
+is taken with both present and referred to the 2f emitter current.
+
+The first imbalance record then showed the model's HRR2 moving the wrong
+way with an input amplitude error: 43.5 dBc for 1 dB less on inn, where
+the chain gave 37.9 dBc. An unbalanced input reaches the push-push pair
+partly in common mode, so the doubler puts an f current into the primary,
+which the quad turns into 2f at its output. The quad run now takes every
+harmonic of the primary current (f to 5f), and the model gives 37.8 dBc
+there (tt, 9 GHz). With a balanced input the f, 3f and 5f currents are
+under 0.2 percent of the 2f current and move no figure.
 
 ## Also met
 
