@@ -333,10 +333,10 @@ every corner, frequency, temperature end and mismatch sample that the row
 runs. A dash marks a figure that a row at a single point does not have, and
 an empty cell a figure not measured yet.
 
-The measured figures come from the sign-off run of commit f4fe3f5 on the
-tripler's sign-off configuration, the first with the model bench. Its
-chain, start-up and quiet figures equal those of commit 3484a84, because
-the circuit has not changed since (*puretone-tripler*, section 2). In that
+The measured figures come from the sign-off of the tripler's
+configuration in the CI run (.ci/run on a clean clone) of commit fd25509.
+Its chain, start-up and quiet figures equal those of commit 3484a84,
+because the circuit has not changed since (*puretone-tripler*, section 2). In that
 run the doubler and the quad are simulated as extracted from their layouts
 (capacitance only), and the bias, input buffer and output buffer as
 schematics with estimated wire loads between the blocks. This is marked
@@ -369,7 +369,7 @@ startup_slow) are listed in the following table.
      - 29.07
      - \-
      - dB
-     - sign-off f4fe3f5
+     - CI fd25509
      - extracted core
      - met
    * - main
@@ -379,7 +379,7 @@ startup_slow) are listed in the following table.
      - 26.11
      - 33.69
      - dB
-     - sign-off f4fe3f5
+     - CI fd25509
      - extracted core
      - met
    * - cg
@@ -389,7 +389,7 @@ startup_slow) are listed in the following table.
      - -1.24
      - 2.61
      - dB
-     - sign-off f4fe3f5
+     - CI fd25509
      - extracted core
      - met
    * - hrr1
@@ -399,7 +399,7 @@ startup_slow) are listed in the following table.
      - 40.96
      - 55.14
      - dBc
-     - sign-off f4fe3f5
+     - CI fd25509
      - extracted core
      - met
    * - hrr1_mismatch
@@ -409,7 +409,7 @@ startup_slow) are listed in the following table.
      - 34.64
      - 48.37
      - dBc
-     - sign-off f4fe3f5
+     - CI fd25509
      - extracted core
      - met
    * - hrr1_stretch
@@ -419,7 +419,7 @@ startup_slow) are listed in the following table.
      - 40.96
      - 44.95
      - dBc
-     - sign-off f4fe3f5
+     - CI fd25509
      - extracted core
      - met (stretch)
    * - hrr2
@@ -429,7 +429,7 @@ startup_slow) are listed in the following table.
      - 39.62
      - 42.83
      - dBc
-     - sign-off f4fe3f5
+     - CI fd25509
      - extracted core
      - met
    * - flatness
@@ -439,7 +439,7 @@ startup_slow) are listed in the following table.
      - 1.88
      - 3.12
      - dB
-     - sign-off f4fe3f5
+     - CI fd25509
      - model
      - met
    * - startup
@@ -449,7 +449,7 @@ startup_slow) are listed in the following table.
      - 0.76
      - 0.94
      - \%
-     - sign-off f4fe3f5
+     - CI fd25509
      - extracted core
      - met
    * - power
@@ -459,7 +459,7 @@ startup_slow) are listed in the following table.
      - 47.08
      - \-
      - mW
-     - sign-off f4fe3f5
+     - CI fd25509
      - extracted core
      - met
    * - model_agreement
@@ -469,7 +469,7 @@ startup_slow) are listed in the following table.
      - 0.32
      - 0.32
      - dB
-     - sign-off f4fe3f5
+     - CI fd25509
      - model
      - met
    * - noise_floor
@@ -479,7 +479,7 @@ startup_slow) are listed in the following table.
      - -150.7
      - -149.6
      - dBc/Hz
-     - sign-off f4fe3f5
+     - CI fd25509
      - model
      - estimate, gates nothing
    * - vce_max
@@ -489,7 +489,7 @@ startup_slow) are listed in the following table.
      - 1.524
      - 1.571
      - V
-     - sign-off f4fe3f5
+     - CI fd25509
      - extracted core
      - met
    * - vbc_max
@@ -500,7 +500,7 @@ startup_slow) are listed in the following table.
      - 0.572
      - 0.663
      - V
-     - sign-off f4fe3f5
+     - CI fd25509
      - extracted core
      - missed (section 9)
    * - window
@@ -510,7 +510,7 @@ startup_slow) are listed in the following table.
      - 0.012
      - 0.015
      - dB
-     - sign-off f4fe3f5
+     - CI fd25509
      - extracted core
      - met
    * - quiet
@@ -521,7 +521,7 @@ startup_slow) are listed in the following table.
      - 89.99
      - 100.80
      - dB
-     - sign-off f4fe3f5
+     - CI fd25509
      - extracted core
      - met
    * - startup_slow
@@ -532,7 +532,7 @@ startup_slow) are listed in the following table.
      - 0.00024
      - 0.00024
      - \%
-     - sign-off f4fe3f5
+     - CI fd25509
      - schematic (bias alone)
      - met
 
@@ -689,7 +689,7 @@ three blocks are not drawn.
 
 The supply current of each block at 9 GHz input at 0 dBm is listed in the
 following table, from the file supply.csv of the model bench in the
-sign-off run of commit f4fe3f5. Each current is read at the block's vcc
+CI run of commit fd25509. Each current is read at the block's vcc
 pin in the model's front run, the quad's together with its load coils. The
 output buffer idles in that run, but its tails are fixed sinks, so its mean
 current is the driven one. The total is that run's supply, which is
@@ -762,7 +762,7 @@ through the output buffer's large-signal gain over its small-signal gain,
 because the buffer limits. Noise that the switching quad folds from other
 harmonics is not part of the estimate.
 
-The estimate from the sign-off run of commit f4fe3f5 is listed in the
+The estimate from the CI run of commit fd25509 is listed in the
 following table, with the share of each path.
 
 .. list-table::

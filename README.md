@@ -54,10 +54,10 @@ the quad are drawn by one Magic Tcl script.
 
 ## 2 Results
 
-The figures below come from the sign-off run `signoff run
-signoff/tripler.toml` of commit f4fe3f5, the first with the model bench.
-Its chain, start-up and quiet figures equal those of commit 3484a84,
-because the circuit has not changed since. The doubler and the quad are
+The figures below come from `signoff run signoff/tripler.toml` in the CI
+run (.ci/run on a clean clone) of commit fd25509. Its chain, start-up and
+quiet figures equal those of commit 3484a84, because the circuit has not
+changed since. The doubler and the quad are
 simulated as extracted from their layouts (capacitance only), and the
 bias, input buffer and output buffer as schematics with estimated wire
 loads between the blocks. signoff's own table marks every row "on the
@@ -149,14 +149,14 @@ No value is fitted to a chain run, and no passive value is typed in the
 model. The transformer, coils and trap come from spice/, so a slip there
 moves the model and the chain alike. The model bench runs the chain
 itself at 8.5, 9.0 and 9.5 GHz at the same corner for its comparison. Its
-figures from the sign-off run of commit f4fe3f5 are listed below (CG in
-dB, model against chain).
+figures from the CI run of commit fd25509 are listed below (CG in dB,
+model against chain, HRR as the worst over the band).
 
 | Corner | 8.5 GHz | 9.0 GHz | 9.5 GHz | HRR1, model / chain (dBc) | HRR2, model / chain (dBc) |
 |---|---|---|---|---|---|
-| tt | -0.92 / -1.24 | 0.82 / 0.62 | 0.43 / 0.31 | 40.96 / 40.96 | 39.17 / 39.62 |
-| slow_cold | -2.44 / -2.63 | -1.54 / -1.63 | -3.50 / -3.46 | 38.32 / 38.58 | 35.76 / 36.20 |
-| fast_hot | -0.27 / -0.49 | 1.99 / 1.80 | 2.85 / 2.61 | 34.47 / 34.61 | 39.23 / 40.39 |
+| tt | -0.92 / -1.24 | 0.82 / 0.62 | 0.43 / 0.31 | 40.97 / 40.96 | 38.99 / 39.62 |
+| slow_cold | -2.44 / -2.63 | -1.54 / -1.63 | -3.50 / -3.46 | 38.32 / 38.58 | 35.47 / 36.20 |
+| fast_hot | -0.27 / -0.49 | 1.99 / 1.80 | 2.85 / 2.61 | 34.48 / 34.61 | 39.13 / 40.39 |
 
 The noise floor is an estimate, because ngspice has no periodic noise
 analysis and its devices are silent in transient. Three .noise runs at the
@@ -169,7 +169,9 @@ the output section's noise, which the bench checks is above zero.
 
 The supply current of each block under drive at tt and 9 GHz, read at its
 vcc pin in the front run (the quad's with its load coils, the output buffer
-idle with its fixed tails), is listed below from the same run.
+idle with its fixed tails), is listed below from the same run. The bias
+block's figure includes the reference currents that it delivers to the
+other blocks' mirrors.
 
 | Block | Current (mA) | Power (mW) |
 |---|---|---|
