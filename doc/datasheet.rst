@@ -902,16 +902,12 @@ the following table, each carried in the pending list.
        able to start (*Bias core starts without its start-up device*). The
        fault slow_doubler_bias shows that the startup row catches a slow
        bias path.
-   * - flatness, model_agreement, noise_floor
-     - not measured
-     - The model bench has not run yet.
-   * - model fault
-     - not planted
-     - The planted fault that moves a figure of the model waits for the
-       model.
 
-The other two planted faults are caught on the extracted core:
-secondary_in_phase by main_tt and slow_doubler_bias by startup. The fault
+The other three planted faults are caught on the extracted core:
+secondary_in_phase by main_tt, slow_doubler_bias by startup and
+trap_coil_short (the trap coil entered as 0.4 nH for 0.5 nH) by the
+model's flatness row at every corner, at 4.21 to 4.48 dB in the CI run of
+commit fd25509. The fault
 quad_collector_swap is caught by LVS in the quad's configuration.
 
 9.2 Limits of the models
@@ -934,6 +930,15 @@ the extracted wiring*).
 
 Mismatch is run at tt only, with 20 samples of one seed. Supply power is
 specified at tt only (section 6).
+
+The model takes the quad's output as the short-circuit current with its
+collectors held at their operating levels, and applies the load through
+its small-signal transimpedance at the operating point. It agrees with
+the chain on transistors within 0.32 dB of conversion gain at 8.5, 9.0 and
+9.5 GHz at every corner, and within 0.6 dB of HRR2 over the imbalance
+record (*Model records*). The noise estimate leaves out
+the noise that the switching quad folds from other harmonics
+(section 7).
 
 9.3 No logic
 ------------

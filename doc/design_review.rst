@@ -368,6 +368,7 @@ table.
        spice/passives.sp, and its chain runs use the same copy of
        spice/passives.sp, into which the imbalance record writes the
        secondary's imbalance.
-     - the fault trap_coil_short (a spice/ slip caught by spec:flatness
-       with the model within 0.31 dB of the chain); the imbalance record
-       doc/records/imbalance.csv, model and chain side by side.
+     - the fault trap_coil_short, a slip in spice/ caught by spec:flatness
+       at every corner (4.21 to 4.48 dB in the CI run of commit fd25509);
+       the imbalance record doc/records/imbalance.csv, model and chain side
+       by side.

@@ -241,7 +241,7 @@ the project and rebuilt there.
 | secondary_in_phase | the secondary's second half wound the other way, so both emitter pairs are driven in phase | spec:main_tt in signoff/tripler.toml |
 | slow_doubler_bias | the doubler's base feeds ten times too long, in the schematic and the layout alike | spec:startup in signoff/tripler.toml (the pair's idle current, input absent) |
 | quad_collector_swap | one quad collector drawn onto the wrong output rail in layout/core.tcl | lvs in signoff/quad.toml |
-| trap_coil_short | the trap coil entered as 0.4 nH in place of 0.5 nH in spice/tripler.sp | spec:flatness in signoff/tripler.toml (the model, which reads the coil from spice/) |
+| trap_coil_short | the trap coil entered as 0.4 nH in place of 0.5 nH in spice/tripler.sp | spec:flatness in signoff/tripler.toml at every corner, 4.21 to 4.48 dB (the model reads the coil from spice/) |
 | no_startup_device | the bias block's start-up device left out | not caught, listed in signoff/pending (doc/notes/startup-without-kick.md) |
 
 The tripler has no logic that acts during a run: it has no control input
