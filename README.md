@@ -230,8 +230,13 @@ plan's budgets are listed below.
 | Run | Measured | Budget |
 |---|---|---|
 | one chain run (tt, 9 GHz, extracted core), CPU of its run deck alone | 17.8 s | 90 s |
-| one startup run (tt, three transients, doubler extracted, quad schematic), CPU | 88 s | 90 s |
-| whole CI run of a clean clone of d82ecdd, wall on 8 cores | 10.7 min (639 s) | 30 min |
+| one startup run (tt, three transients, doubler and quad extracted), CPU | 127 s | 90 s |
+| one model run (one corner: 15 block runs, the small-signal and noise runs, 3 chain runs), wall | 4.6 min (275 s) | 10 min |
+| whole CI run of a clean clone of fd25509, wall on 8 cores | 19.5 min (1170 s) | 30 min |
+
+The startup run was timed again with both drawn cells extracted, and it
+takes 127 s of CPU against the plan's 90 s. The model and CI times were
+measured while a three-core record run shared the machine.
 
 The planted faults are listed below. Each is a patch applied to a copy of
 the project and rebuilt there.
