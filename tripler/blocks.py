@@ -244,65 +244,46 @@ def front(runner, fin):
     return runner.transient("front", fin, body, extra, saves, lets, means)
 
 
-# ---------------------------------------------------------------- passives: transformer and quad load
+# ---------------------------------------------------------------- quad load, small signal
 
 def passives(runner, fmax):
-    """Small-signal transfers at the operating point, input idle.
+    """Small-signal transfers of the quad load at the operating point, input idle.
 
-    Three runs: a unit current sunk from the primary, gives the transformer's
-    port currents, and a unit current sunk from each quad collector gives
-    the load's differential transimpedance with its trap.
+    A unit current sunk from each quad collector in turn gives the load's
+    transimpedance with its trap, the quad's own capacitance and the output
+    buffer's input, and the buffer's small-signal output with it.
     """
     body = top_body(runner.root)
-    rewire(body, "xxfmr", {"col": "p1", "s1": "t1", "s2": "t2"})
     extra = [*idle_source_lines(),
-             "vp      col  p1    0",
-             "vs1     t1   s1    0",
-             "vs2     t2   s2    0",
-             "iprim   col  0     dc 0 ac 0",
              "iqp     qp   0     dc 0 ac 0",
              "iqn     qn   0     dc 0 ac 0"]
     points = int(math.ceil((5 * fmax - 5e9) / AC_STEP)) + 1
     stop = 5e9 + (points - 1) * AC_STEP
     sweep = f"ac lin {points} 5e9 {stop:.6g}"
+    differences = ["let zr = real(v(qp) - v(qn))", "let zi = imag(v(qp) - v(qn))",
+                   "let outr = real(v(outp) - v(outn))", "let outi = imag(v(outp) - v(outn))"]
     control = [
         "op",
         "let op_qp = v(qp)", "let op_qn = v(qn)",
         "print op_qp op_qn",
-        "alter @iprim[acmag] = 1", sweep,
-        "let ppr = real(i(vp))", "let ppi = imag(i(vp))",
-        "let s1r = real(i(vs1))", "let s1i = imag(i(vs1))",
-        "let s2r = real(i(vs2))", "let s2i = imag(i(vs2))",
         "set wr_singlescale", "set wr_vecnames",
-        "wrdata xfmr_ac.dat ppr ppi s1r s1i s2r s2i",
-        "alter @iprim[acmag] = 0", "alter @iqp[acmag] = 1", sweep,
-        "let zr = real(v(qp) - v(qn))", "let zi = imag(v(qp) - v(qn))",
-        "let outr = real(v(outp) - v(outn))", "let outi = imag(v(outp) - v(outn))",
+        "alter @iqp[acmag] = 1", sweep, *differences,
         "wrdata loadp_ac.dat zr zi outr outi",
-        "alter @iqp[acmag] = 0", "alter @iqn[acmag] = 1", sweep,
-        "let zr = real(v(qp) - v(qn))", "let zi = imag(v(qp) - v(qn))",
-        "let outr = real(v(outp) - v(outn))", "let outi = imag(v(outp) - v(outn))",
+        "alter @iqp[acmag] = 0", "alter @iqn[acmag] = 1", sweep, *differences,
         "wrdata loadn_ac.dat zr zi outr outi",
     ]
-    text = runner.deck("passives", body, extra, control)
-    xfmr = runner.run("passives", text, "xfmr_ac.dat")
+    load_p = runner.run("passives", runner.deck("passives", body, extra, control), "loadp_ac.dat")
     found = re.findall(r"(?m)^op_q([pn])\s*=\s*(\S+)", (runner.folder / "passives.log").read_text())
     levels = {side: float(value) for side, value in found}
     if set(levels) != {"p", "n"}:
         raise BlockError("passives: no operating point of the quad collectors printed")
+    try:
+        load_n = read_table(runner.folder / "loadn_ac.dat", ("frequency",))
+    except PostError as error:
+        raise BlockError(f"passives: {error}") from None
 
-    def table(name):
-        try:
-            return read_table(runner.folder / name, ("frequency",))
-        except PostError as error:
-            raise BlockError(f"passives: {error}") from None
-
-    load_p, load_n = table("loadp_ac.dat"), table("loadn_ac.dat")
     return {
-        "frequency": xfmr["frequency"],
-        "primary":   xfmr["ppr"] + 1j * xfmr["ppi"],
-        "second1":   xfmr["s1r"] + 1j * xfmr["s1i"],
-        "second2":   xfmr["s2r"] + 1j * xfmr["s2i"],
+        "frequency": load_p["frequency"],
         "load_p":    load_p["zr"] + 1j * load_p["zi"],
         "load_n":    load_n["zr"] + 1j * load_n["zi"],
         "out_p":     load_p["outr"] + 1j * load_p["outi"],
