@@ -47,3 +47,29 @@ The log (NAME.log) holds the commit, `git status --short`, every command
 with signoff's whole output and exit status, and the end of the model's
 command.log for each failed run. signoff sim exits 1 whenever a row misses
 its limit, so its exit status alone does not mark a run as failed.
+
+## 3 Results
+
+The sweep record of commit fd25509 holds 15 runs with no failure. Over its
+45 chain points (three corners, five drives, 8.5, 9.0 and 9.5 GHz) the
+model's conversion gain lies within 0.52 dB of the chain's, and within
+0.32 dB at 0 dBm. The model reads high at all but two points. Its HRR1 and
+HRR2 lie within 0.9 and 1.3 dB of the chain's at up to 0 dBm, and within
+2.8 and 3.1 dB at +3 and +6 dBm, where the output buffer and the quad are
+driven furthest into limiting and the block runs, each driven by the one
+before, depart most from the whole chain.
+
+At 9 GHz the conversion gain peaks at 0 dBm at every corner. It falls by
+1.1 to 1.5 dB at +3 dBm and by 4.0 to 4.4 dB at +6 dBm, because the
+output buffer limits and the doubler's current saturates, and by 0.5 to
+2.0 dB at -3 dBm. At 0 dBm the gain peaks at 9.0 to 9.25 GHz at tt and
+slow_cold, and at 9.5 GHz at fast_hot, where the tanks sit highest.
+
+The imbalance record of commit 85790d0 holds 17 runs with no failure. At
+tt and 9 GHz the secondary's imbalance (one half's inductance or coupling
+5 percent off) moves HRR1 by under 0.1 dB and HRR2 by under 0.4 dB,
+because the quad is double-balanced and the common-mode part of the
+emitter current cancels at its output. The input's imbalance moves HRR2
+most: 37.9 dBc for 1 dB less on inn and 39.0 dBc for 10 degrees, against
+41.5 dBc balanced (chain). The model follows the chain within 0.6 dB of
+HRR2 and 0.3 dB of HRR1 at every imbalance point.
