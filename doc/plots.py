@@ -126,7 +126,7 @@ def corner_legend(axis, location="best"):
     handles = [Line2D([], [], color=colour, label=corner) for corner, colour in CORNERS.items()]
     handles += [Line2D([], [], color=GREY, label="model"),
                 Line2D([], [], color=GREY, marker="o", linestyle="none", label="transistors")]
-    axis.legend(handles=handles, fontsize=7, loc=location, ncol=2, frameon=False)
+    axis.legend(handles=handles, fontsize=7, loc=location, ncol=2, framealpha=0.9, edgecolor="none")
 
 
 def versus_fin(axis, rows, figure_name, minimum):
