@@ -186,7 +186,10 @@ The model over 8.0 to 10.0 GHz and -6 to +6 dBm, with chain points, is
 recorded in doc/records/sweep.csv (`make sweep`), and HRR1 and HRR2
 against the imbalance of the secondary's halves and of the input in
 doc/records/imbalance.csv (`make imbalance`). Each record names the
-command and commit that made it, and keeps failed runs.
+command and commit that made it, and keeps failed runs. Over the sweep's
+45 chain points the model's CG lies within 0.52 dB of the chain's, and
+doc/records/README.md sums up both records. The datasheet, with its
+curves, is doc/datasheet.rst.
 
 ## 3 Use
 

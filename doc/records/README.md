@@ -57,7 +57,10 @@ model's conversion gain lies within 0.52 dB of the chain's, and within
 HRR2 lie within 0.9 and 1.3 dB of the chain's at up to 0 dBm, and within
 2.8 and 3.1 dB at +3 and +6 dBm, where the output buffer and the quad are
 driven furthest into limiting and the block runs, each driven by the one
-before, depart most from the whole chain.
+before, depart most from the whole chain. The model's flatness over 8.5
+to 9.5 GHz stays within 4 dB at every corner and drive but one: 4.33 dB
+at fast_hot and -6 dBm, outside the 0 dBm at which the specification sets
+the row.
 
 At 9 GHz the conversion gain peaks at 0 dBm at every corner. It falls by
 1.1 to 1.5 dB at +3 dBm and by 4.0 to 4.4 dB at +6 dBm, because the
