@@ -55,7 +55,8 @@ the quad are drawn by one Magic Tcl script.
 ## 2 Results
 
 The figures below come from `signoff run signoff/tripler.toml` in the CI
-run (.ci/run on a clean clone) of commit fd25509. Its chain, start-up and
+run (.ci/run on a clean clone) of commit fd25509, which the CI run of
+commit 9914301 repeated with every figure equal. Its chain, start-up and
 quiet figures equal those of commit 3484a84, because the circuit has not
 changed since. The doubler and the quad are
 simulated as extracted from their layouts (capacitance only), and the
@@ -235,11 +236,11 @@ plan's budgets are listed below.
 | one chain run (tt, 9 GHz, extracted core), CPU of its run deck alone | 17.8 s | 90 s |
 | one startup run (tt, three transients, doubler and quad extracted), CPU | 127 s | 90 s |
 | one model run (one corner: 15 block runs, the small-signal and noise runs, 3 chain runs), wall | 4.6 min (275 s) | 10 min |
-| whole CI run of a clean clone of fd25509, wall on 8 cores | 19.5 min (1170 s) | 30 min |
+| whole CI run of a clean clone of 9914301, wall on 8 cores | 19.0 min (1139 s) | 30 min |
 
 The startup run was timed again with both drawn cells extracted, and it
-takes 127 s of CPU against the plan's 90 s. The model and CI times were
-measured while a three-core record run shared the machine.
+takes 127 s of CPU against the plan's 90 s. The startup and model times
+were measured while a three-core record run shared the machine.
 
 The planted faults are listed below. Each is a patch applied to a copy of
 the project and rebuilt there.
