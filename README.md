@@ -76,7 +76,7 @@ chain entry is the worst over 8.5, 9.0 and 9.5 GHz input at 0 dBm.
 | HRR2 (dBc) | at least 25 | 39.62 | 36.20 | 40.39 | extracted |
 | Bias-current error from 30 ns after a 10 ns ramp (%) | at most 5 | 0.76 | 0.94 | 0.77 | extracted |
 | Supply power, 9 GHz (mW) | at most 50 | 47.08 | | | extracted |
-| Gain flatness, 8.5 to 9.5 GHz (dB) | at most 4 | 1.88 | 1.96 | 3.12 | model |
+| Gain flatness, 8.5 to 9.5 GHz (dB) | at most 4 | 1.88 | 1.96 | 3.12 | model (block runs, extracted core) |
 | Model CG against the chain's (dB) | at most 1.5 | 0.32 | 0.19 | 0.24 | model and extracted |
 | Additive noise floor near 3f, estimate (dBc/Hz) | none | -150.7 | -149.6 | -151.2 | model |
 | 3f over every other output tone (dB) | at least 10 | 26.11 | 30.97 | 21.07 | extracted |
@@ -90,8 +90,8 @@ The corners are tt (1.5 V, 27 C), slow_cold (ss, 1.425 V, -20 C,
 worst-case passives and HBT) and fast_hot (ff, 1.575 V, 85 C, best-case
 passives and HBT). The rows of VCE and forward B-C are also run at -20 and
 85 C at every process corner. The largest forward B-C voltage misses its
-row of 0.3 V on the output pair and the bias core's mirror after three
-recorded attempts (doc/notes/forward-bc-bias.md), and stands in
+row of 0.3 V on the output pair, the doubler pair and the bias core's
+mirror after three recorded attempts (doc/notes/forward-bc-bias.md), and stands in
 signoff/pending with its best figure.
 
 The same benches at the crossings of supply, temperature and process
