@@ -46,17 +46,23 @@ def read_chain(path):
     return read_table(path, REQUIRED, (VCE_PREFIX, VBC_PREFIX))
 
 
+def read_ascii(path, error=PostError, label=None):
+    """A text file's contents, or one error naming the file and why."""
+    label = label or str(path)
+    try:
+        return Path(path).read_text(encoding="ascii")
+    except FileNotFoundError:
+        raise error(f"{label}: no such file") from None
+    except UnicodeDecodeError:
+        raise error(f"{label}: not a text file") from None
+    except OSError as failure:
+        raise error(f"{label}: {failure.strerror}") from None
+
+
 def read_table(path, required, prefixes=()):
     """Columns of a wrdata file by name, checked for shape and numbers."""
     path = Path(path)
-    try:
-        text = path.read_text(encoding="ascii")
-    except FileNotFoundError:
-        raise PostError(f"{path}: no such file") from None
-    except UnicodeDecodeError:
-        raise PostError(f"{path}: not a text file") from None
-    except OSError as error:
-        raise PostError(f"{path}: {error.strerror}") from None
+    text = read_ascii(path)
 
     lines = [(number, line.split())
              for number, line in enumerate(text.splitlines(), 1) if line.strip()]

@@ -12,6 +12,8 @@ import re
 import sys
 from pathlib import Path
 
+from tripler.chain_post import read_ascii
+
 BENCH      = "model"
 DATA_NAME  = "model.csv"
 DESIGN     = "design"
@@ -130,12 +132,7 @@ def number(text, where):
 def read_model(path):
     """Rows of one model.csv as dicts of text, every field checked."""
     path = Path(path)
-    try:
-        text = path.read_text(encoding="ascii")
-    except FileNotFoundError:
-        raise RecordError(f"{path.name}: no such file") from None
-    except UnicodeDecodeError:
-        raise RecordError(f"{path.name}: not a text file") from None
+    text = read_ascii(path, RecordError, path.name)
 
     table = [(line, row) for line, row in enumerate(csv.reader(io.StringIO(text)), 1)
              if any(field.strip() for field in row)]
