@@ -9,7 +9,7 @@
 vsup      vsup     0        dc {vdd} pwl(0 0 1m {vdd})
 rsup      vsup     vcc      1
 
-xbias     ibuf idbl iquad iout vcc 0 bias
+xbias     ibuf idbl iquad iout vcc 0 vcc on bias
 
 *------------------------------------------------------------ loads
 vm_ibuf   ibuf     n_ibuf   0

@@ -20,7 +20,7 @@ rinn    sn   inn   50
 *------------------------------------------------------------ load
 rload   outp outn  100
 
-xdut    inp inn outp outn vcc 0   tripler
+xdut    inp inn outp outn vcc vcc 0   tripler
 
 * carries the input frequency into the data file
 vfin    fmark 0    {fin}
@@ -29,7 +29,7 @@ vfin    fmark 0    {fin}
 
 .control
 save v(outp) v(outn) v(vsup) i(vsup) v(fmark) v(vcc)
-+ v(xdut.ep) v(xdut.en) v(xdut.col) v(xdut.idbl)
++ v(xdut.lop) v(xdut.lon) v(xdut.col) v(xdut.idbl)
 + v(xdut.qp) v(xdut.qn) v(xdut.s1) v(xdut.s2)
 + v(xdut.xquad.vbq) v(xdut.xquad.xb)
 + v(xdut.xout.e1) v(xdut.xout.e2) v(xdut.xout.vbo) v(xdut.xout.xb)
@@ -45,8 +45,8 @@ let vout     = v(outp) - v(outn)
 let isup     = -i(vsup)
 let vsup     = v(vsup)
 let fin      = v(fmark)
-let vce_inp  = v(vcc) - v(xdut.ep)
-let vce_inn  = v(vcc) - v(xdut.en)
+let vce_inp  = v(vcc) - v(xdut.lop)
+let vce_inn  = v(vcc) - v(xdut.lon)
 let vce_dbl  = v(xdut.col)
 let vce_rep  = v(xdut.idbl)
 let vce_q1   = v(xdut.qp) - v(xdut.s1)

@@ -19,7 +19,7 @@ rinp    sp   inp   50
 rinn    sn   inn   50
 
 *------------------------------------------------------------ blocks
-xbias   ibuf idbl iquad iout vcc 0                        bias
+xbias   ibuf idbl iquad iout vcc 0 vcc on                 bias
 xin     inp inn ep en ibuf vcc 0                          inbuf
 xdbl    ep en col vfeed idbl vcc 0                        doubler
 xquad   ep en s1 s2 ct qp qn trap iquad vcc 0             quad

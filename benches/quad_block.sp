@@ -17,7 +17,7 @@ rsup    vsup vcc   0.1
 
 *------------------------------------------------------------ bias
 * An npn diode stands in for the doubler's replica on idbl.
-xbias   ibuf idbl iquad iout vcc 0                 bias
+xbias   ibuf idbl iquad iout vcc 0 vcc on          bias
 xl_idbl idbl idbl 0 0                              npn13G2 Nx=1
 
 *------------------------------------------------------------ input

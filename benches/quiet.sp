@@ -30,7 +30,7 @@ rinn    sn   inn   50
 *------------------------------------------------------------ load
 rload   outp outn  100
 
-xdut    inp inn outp outn vcc 0   tripler
+xdut    inp inn outp outn vcc vcc 0   tripler
 
 *------------------------------------------------------------ kicks
 * The sources reach top-level nets of the tripler by their flattened names.

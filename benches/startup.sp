@@ -24,7 +24,7 @@ rinn    sn   inn   50
 *------------------------------------------------------------ load
 rload   outp outn  100
 
-xdut    inp inn outp outn vcc 0   tripler
+xdut    inp inn outp outn vcc vcc 0   tripler
 
 vfin    fmark 0    {fin}
 

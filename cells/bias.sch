@@ -12,6 +12,8 @@ C {devices/iopin.sym} -1400 -620 0 0 {name=p3 lab=iquad}
 C {devices/iopin.sym} -1400 -590 0 0 {name=p4 lab=iout}
 C {devices/iopin.sym} -1400 -560 0 0 {name=p5 lab=vcc}
 C {devices/iopin.sym} -1400 -530 0 0 {name=p6 lab=gnd}
+C {devices/iopin.sym} -1400 -500 0 0 {name=p7 lab=en}
+C {devices/iopin.sym} -1400 -470 0 0 {name=p8 lab=on}
 T {PTAT core} -1300 -480 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -200 -400 0 0 {name=MP1
 l=0.45u
@@ -310,3 +312,60 @@ C {devices/lab_pin.sym} 1870 -100 0 1 {name=l94 lab=vcc}
 T {feeds vb while sense is low,
 the QR bank then pulls pout down,
 below 1 nA at the operating point} 1810 -40 0 0 0.2 0.2 {}
+T {enable buffer} 2200 -480 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2250 -400 0 0 {name=MI1P
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.3p ad=0.3p ps=2.6u pd=2.6u
+}
+C {devices/lab_pin.sym} 2270 -430 0 1 {name=l200 lab=vcc}
+C {devices/lab_pin.sym} 2230 -400 0 0 {name=l201 lab=en}
+C {devices/lab_pin.sym} 2270 -370 0 1 {name=l202 lab=enb}
+C {devices/lab_pin.sym} 2270 -400 0 1 {name=l203 lab=vcc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2250 -250 0 0 {name=MI1N
+l=1u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.09p ad=0.09p ps=1.2u pd=1.2u
+}
+C {devices/lab_pin.sym} 2270 -280 0 1 {name=l204 lab=enb}
+C {devices/lab_pin.sym} 2230 -250 0 0 {name=l205 lab=en}
+C {devices/lab_pin.sym} 2270 -220 0 1 {name=l206 lab=gnd}
+C {devices/lab_pin.sym} 2270 -250 0 1 {name=l207 lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2550 -400 0 0 {name=MI2P
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.6p ad=0.6p ps=4.6u pd=4.6u
+}
+C {devices/lab_pin.sym} 2570 -430 0 1 {name=l208 lab=vcc}
+C {devices/lab_pin.sym} 2530 -400 0 0 {name=l209 lab=enb}
+C {devices/lab_pin.sym} 2570 -370 0 1 {name=l210 lab=on}
+C {devices/lab_pin.sym} 2570 -400 0 1 {name=l211 lab=vcc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2550 -250 0 0 {name=MI2N
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.3p ad=0.3p ps=2.6u pd=2.6u
+}
+C {devices/lab_pin.sym} 2570 -280 0 1 {name=l212 lab=on}
+C {devices/lab_pin.sym} 2530 -250 0 0 {name=l213 lab=enb}
+C {devices/lab_pin.sym} 2570 -220 0 1 {name=l214 lab=gnd}
+C {devices/lab_pin.sym} 2570 -250 0 1 {name=l215 lab=gnd}

@@ -2,13 +2,13 @@
 *----------------------------------------------------------------------------
 * Self-mixing frequency tripler, top level
 *----------------------------------------------------------------------------
-.subckt tripler inp inn outp outn vcc gnd
+.subckt tripler inp inn outp outn en vcc gnd
 
 *------------------------------------------------------------ blocks
-xbias   ibuf idbl iquad iout vcc gnd                      bias
-xin     inp inn ep en ibuf vcc gnd                        inbuf
-xdbl    ep en col vfeed idbl vcc gnd                      doubler
-xquad   ep en s1 s2 ct qp qn trap iquad vcc gnd           quad
+xbias   ibuf idbl iquad iout vcc gnd en on                bias
+xin     inp inn lop lon ibuf vcc gnd                      inbuf
+xdbl    lop lon col vfeed idbl vcc gnd                    doubler
+xquad   lop lon s1 s2 ct qp qn trap iquad vcc gnd         quad
 xout    qp qn outp outn vfo iout vcc gnd                  outbuf
 
 *------------------------------------------------------------ transformer
@@ -33,8 +33,8 @@ xlon    outn vfo  coil  l=0.5n  f0=27e9
 
 *------------------------------------------------------------ wire loads
 * Estimates for the routing between blocks, until the core is drawn.
-cwep    ep    gnd  15f
-cwen    en    gnd  15f
+cwlop   lop   gnd  15f
+cwlon   lon   gnd  15f
 cwcol   col   gnd  10f
 cws1    s1    gnd  10f
 cws2    s2    gnd  10f

@@ -148,7 +148,8 @@ def sine_line(name, plus, minus, phasor, freq):
 def deck(title, header, netlist, passives, body, extra, control):
     lines = [f"* {title}", f".include {header}", f".include {netlist}", f".include {passives}"]
     lines += [" ".join(words) for words in body]
-    lines += ["vsup    vsup 0     {vdd}", "rsup    vsup vcc   0.1", "rload   outp outn  100"]
+    lines += ["vsup    vsup 0     {vdd}", "rsup    vsup vcc   0.1", "ven     en   vcc   0",
+              "rload   outp outn  100"]
     lines += extra + [OPTIONS, ".control", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -226,8 +227,8 @@ def front(runner, fin):
     rewire(body, "xout", {"qp": "vcc", "qn": "vcc"})
     rewire(body, "xxfmr", {"col": "p1"})
     extra = runner.drive.source_lines(fin) + ["vp      col  p1    0"]
-    saves = ["v(ep)", "v(en)", "i(vp)", "v(sp)", "v(sn)", "i(vsup)"]
-    lets = {"lo": "v(ep) - v(en)", "source": "v(sp) - v(sn)", "primary": "i(vp)"}
+    saves = ["v(lop)", "v(lon)", "i(vp)", "v(sp)", "v(sn)", "i(vsup)"]
+    lets = {"lo": "v(lop) - v(lon)", "source": "v(sp) - v(sn)", "primary": "i(vp)"}
 
     # Each block's supply is read at its vcc pin, the quad's with its load
     # coils. ngspice ties every node named gnd to ground, so gnd pins can't.
@@ -326,8 +327,8 @@ def quad(runner, fin, primary, levels):
     ]
     for order, phasor in primary.items():
         extra.append(sine_line(f"idbl{order}", "p1", "0", -phasor, order * fin))
-    saves = ["v(ep)", "v(en)", "i(vs1)", "i(vs2)", "i(vhp)", "i(vhn)"]
-    lets = {"lo": "v(ep) - v(en)", "second1": "i(vs1)", "second2": "i(vs2)",
+    saves = ["v(lop)", "v(lon)", "i(vs1)", "i(vs2)", "i(vhp)", "i(vhn)"]
+    lets = {"lo": "v(lop) - v(lon)", "second1": "i(vs1)", "second2": "i(vs2)",
             "sink_p": "-i(vhp)", "sink_n": "-i(vhn)"}
     return runner.transient("quad", fin, body, extra, saves, lets)
 
@@ -369,7 +370,7 @@ def noise(runner, fin):
              f"rinp    sp   inp   {SOURCE_R:g}", f"rinn    sn   inn   {SOURCE_R:g}",
              f"rsense  col  p1    {SENSE_OHM:g} noisy=0"]
     runs = {"output": ("v(outp,outn)", 3 * fin), "primary": ("v(col,p1)", 2 * fin),
-            "lo": ("v(ep,en)", fin)}
+            "lo": ("v(lop,lon)", fin)}
     control = []
     for name, (output, freq) in runs.items():
         control += [f"noise {output} vinp lin 1 {freq:.6g} {freq:.6g} 1",
