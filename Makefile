@@ -69,7 +69,7 @@ clean:
 # whatever -j make was given. build/crossings/figures.log keeps every
 # command, signoff's output and the figures each deck and post printed, and
 # the results part of doc/crossings.rst is written from it.
-CROSSING_CORNERS := slow_cold fast_hot_low fast_cold_high slow_fast_passives fast_slow_passives
+CROSSING_CORNERS := slow_cold fast_hot_low slow_hot_low fast_cold_high slow_fast_passives fast_slow_passives
 CROSSING_FINS    := 8.5e9 9.0e9 9.5e9
 
 
