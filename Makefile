@@ -13,6 +13,18 @@ LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
+# The kit's PCells run in a Python that has the klayout module. PYTHON_EXE
+# from the environment wins; without it the first such Python on
+# PYTHON_CANDIDATES is taken.
+PYTHON_CANDIDATES ?= python3 /usr/bin/python3 /opt/eda/bin/python3
+ifeq ($(strip $(PYTHON_EXE)),)
+PYTHON_EXE := $(firstword $(foreach python,$(PYTHON_CANDIDATES),\
+    $(shell command -v $(python) >/dev/null 2>&1 && $(python) -c 'import klayout.db' >/dev/null 2>&1 && command -v $(python))))
+endif
+export PYTHON_EXE
+KLAYOUT_CHECK = @test -n "$(PYTHON_EXE)" && "$(PYTHON_EXE)" -c 'import klayout.db' >/dev/null 2>&1 || \
+    { echo "make: no Python with the klayout module (tried $(or $(PYTHON_EXE),$(PYTHON_CANDIDATES))); set PYTHON_EXE"; exit 1; }
+
 .PHONY: all netlists layout picture chain test signoff clean crossings
 
 all: chain
@@ -40,12 +52,14 @@ build/sub/%.spice: build/%.spice
 layout: $(LAYOUTS)
 
 $(LAYOUTS) &: layout/core.tcl layout/pcell.py
+	$(KLAYOUT_CHECK)
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
 	@for gds in $(LAYOUTS); do test -s $$gds || { echo "$$gds not written"; exit 1; }; done
 
 # The committed picture of the drawn core, doc/core_layout.png.
 picture: $(LAYOUTS)
+	$(KLAYOUT_CHECK)
 	$(PYTHON_EXE) layout/picture.py doc/core_layout.png $(LAYOUTS)
 
 # ---------------------------------------------------------------- runs

@@ -32,7 +32,9 @@ xlop    outp vfo  coil  l=0.5n  f0=27e9
 xlon    outn vfo  coil  l=0.5n  f0=27e9
 
 *------------------------------------------------------------ wire loads
-* Estimates for the routing between blocks, until the core is drawn.
+* Routes between the blocks at the top level, which is not drawn. The
+* doubler's and the quad's own wiring comes from their extracted layouts,
+* so these estimates stand only for the wires that join the cells.
 cwlop   lop   gnd  15f
 cwlon   lon   gnd  15f
 cwcol   col   gnd  10f
