@@ -22,7 +22,7 @@ rinn    sn   inn   50
 xbias   ibuf idbl iquad iout vcc 0 vcc on                 bias
 xin     inp inn ep en ibuf vcc 0                          inbuf
 xdbl    ep en col vfeed idbl vcc 0                        doubler
-xquad   ep en s1 s2 ct qp qn trap iquad vcc 0             quad
+xquad   ep en s1 s2 ct qp qn trapp trapn iquad vcc 0 on quad
 
 * The output buffer's bias diode stands in for that buffer.
 xmout   iout iout 0 0 sg13_lv_nmos w=7u l=0.2u ng=2 as=2.1p ad=1.05p ps=15.2u pd=7.6u
@@ -34,7 +34,8 @@ xxfmr   pin  vfeed s1 ct s2   xfmr  lp=0.4n ls=0.6n f0=18e9
 *------------------------------------------------------------ quad load
 xlqp    qp   vcc   coil  l=3n    f0=27e9
 xlqn    qn   vcc   coil  l=3n    f0=27e9
-xltrap  qp   trap  coil  l=0.5n  f0=9e9
+xltrapp qp   trapp coil  l=0.25n f0=9e9
+xltrapn qn   trapn coil  l=0.25n f0=9e9
 
 *------------------------------------------------------------ wire loads
 * Routing estimates from the top level. Those on col and idbl are left

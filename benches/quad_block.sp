@@ -39,12 +39,13 @@ xxfmr   col  0 s1 ct s2                            xfmr lp=0.4n ls=0.6n f0=18e9
 *------------------------------------------------------------ quad
 vm1     s1   e1    0
 vm2     s2   e2    0
-xquad   ep en e1 e2 ct qp qn trap iquad vcc 0      quad
+xquad   ep en e1 e2 ct qp qn trapp trapn iquad vcc 0 on quad
 
 *------------------------------------------------------------ load and output buffer
 xlqp    qp   vcc   coil l=3n   f0=27e9
 xlqn    qn   vcc   coil l=3n   f0=27e9
-xltrap  qp   trap  coil l=0.5n f0=9e9
+xltrapp qp   trapp coil l=0.25n f0=9e9
+xltrapn qn   trapn coil l=0.25n f0=9e9
 xout    qp qn outp outn vfo iout vcc 0             outbuf
 xlop    outp vfo   coil l=0.5n f0=27e9
 xlon    outn vfo   coil l=0.5n f0=27e9

@@ -13,10 +13,12 @@ C {devices/iopin.sym} -400 -570 0 0 {name=p4 lab=eb}
 C {devices/iopin.sym} -400 -540 0 0 {name=p5 lab=ct}
 C {devices/iopin.sym} -400 -510 0 0 {name=p6 lab=outp}
 C {devices/iopin.sym} -400 -480 0 0 {name=p7 lab=outn}
-C {devices/iopin.sym} -400 -450 0 0 {name=p8 lab=trap}
-C {devices/iopin.sym} -400 -420 0 0 {name=p9 lab=ibias}
-C {devices/iopin.sym} -400 -390 0 0 {name=p10 lab=vcc}
-C {devices/iopin.sym} -400 -360 0 0 {name=p11 lab=gnd}
+C {devices/iopin.sym} -400 -450 0 0 {name=p8 lab=trapp}
+C {devices/iopin.sym} -400 -420 0 0 {name=p9 lab=trapn}
+C {devices/iopin.sym} -400 -390 0 0 {name=p10 lab=ibias}
+C {devices/iopin.sym} -400 -360 0 0 {name=p11 lab=vcc}
+C {devices/iopin.sym} -400 -330 0 0 {name=p12 lab=gnd}
+C {devices/iopin.sym} -400 -300 0 0 {name=p13 lab=on}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cp model=cap_cmim spiceprefix=X m=1 w=25u l=25u}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=lop}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=bp}
@@ -37,7 +39,7 @@ C {devices/lab_pin.sym} 20 200 0 1 {name=l10 sig_type=std_logic lab=gnd}
 T {VBE-tracking base bias keeps the tail sink in saturation} 60 155 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 200 0 0 {name=Rb2 model=rppd spiceprefix=X body=gnd b=0 m=1 w=0.5u l=4u}
 C {devices/lab_pin.sym} 520 170 0 0 {name=l11 sig_type=std_logic lab=xb}
-C {devices/lab_pin.sym} 520 230 0 0 {name=l12 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 520 230 0 0 {name=l12 sig_type=std_logic lab=xs}
 T {2.2 kohm, as Rb1} 580 155 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 200 0 0 {name=Cb model=cap_cmim spiceprefix=X m=1 w=20u l=20u}
 C {devices/lab_pin.sym} 1040 170 0 0 {name=l13 sig_type=std_logic lab=vbq}
@@ -83,14 +85,22 @@ C {sg13g2_pr/rppd.sym} 520 800 0 0 {name=RLn model=rppd spiceprefix=X body=gnd b
 C {devices/lab_pin.sym} 520 770 0 0 {name=l37 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 520 830 0 0 {name=l38 sig_type=std_logic lab=outn}
 T {as RLp} 580 755 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 800 0 0 {name=Ct model=cap_cmim spiceprefix=X m=1 w=4.6u l=4.6u}
+C {sg13g2_pr/cap_cmim.sym} 1040 800 0 0 {name=Ctp model=cap_cmim spiceprefix=X m=1 w=3.25u l=3.25u}
 C {devices/lab_pin.sym} 1040 770 0 0 {name=l39 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1040 830 0 0 {name=l40 sig_type=std_logic lab=outn}
-T {32 fF centres the tank with the trap coil and the extracted wiring in place} 1100 755 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=Ctr model=cap_cmim spiceprefix=X m=1 w=20.4u l=20.4u}
-C {devices/lab_pin.sym} 0 970 0 0 {name=l41 sig_type=std_logic lab=trap}
-C {devices/lab_pin.sym} 0 1030 0 0 {name=l42 sig_type=std_logic lab=outn}
-T {0.62 pF resonates the 0.5 nH trap coil at 9 GHz} 60 955 0 0 0.2 0.2 {}
+T {tank half, 16 fF; with Ctn it centres the tank on the extracted wiring} 1100 755 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 800 0 0 {name=Ctn model=cap_cmim spiceprefix=X m=1 w=3.25u l=3.25u}
+C {devices/lab_pin.sym} 1560 770 0 0 {name=l51 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1560 830 0 0 {name=l52 sig_type=std_logic lab=outp}
+T {as Ctp, bottom plate on outp so that both outputs see the same} 1620 755 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=Ctrp model=cap_cmim spiceprefix=X m=1 w=14.4u l=14.4u}
+C {devices/lab_pin.sym} 0 970 0 0 {name=l41 sig_type=std_logic lab=trapp}
+C {devices/lab_pin.sym} 0 1030 0 0 {name=l42 sig_type=std_logic lab=trapn}
+T {trap half, 0.31 pF; the pair resonates the two 0.25 nH trap coils at 9 GHz} 60 955 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=Ctrn model=cap_cmim spiceprefix=X m=1 w=14.4u l=14.4u}
+C {devices/lab_pin.sym} 0 1170 0 0 {name=l53 sig_type=std_logic lab=trapn}
+C {devices/lab_pin.sym} 0 1230 0 0 {name=l54 sig_type=std_logic lab=trapp}
+T {as Ctrp, plates the other way round} 60 1155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1000 0 0 {name=Md model=sg13_lv_nmos spiceprefix=X ng=2 m=1 w=6u l=0.25u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.8p ad=0.9p ps=13.2u pd=6.6u}
 C {devices/lab_pin.sym} 540 970 0 1 {name=l43 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 500 1000 0 0 {name=l44 sig_type=std_logic lab=ibias}
@@ -103,3 +113,9 @@ C {devices/lab_pin.sym} 1020 1000 0 0 {name=l48 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1060 1030 0 1 {name=l49 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1060 1000 0 1 {name=l50 sig_type=std_logic lab=gnd}
 T {20x for a 4 mA tail, worst 0.6 V} 1100 955 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1200 0 0 {name=Ms model=sg13_hv_nmos spiceprefix=X ng=8 m=1 w=40u l=0.45u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=9.1p ad=7.6p ps=53.6u pd=43.0u}
+C {devices/lab_pin.sym} 540 1170 0 1 {name=l55 sig_type=std_logic lab=xs}
+C {devices/lab_pin.sym} 500 1200 0 0 {name=l56 sig_type=std_logic lab=on}
+C {devices/lab_pin.sym} 540 1230 0 1 {name=l57 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 540 1200 0 1 {name=l58 sig_type=std_logic lab=gnd}
+T {opens the base string when powered down, where xs rises to vcc; about 100 ohm, 7 mV on vbq} 580 1155 0 0 0.2 0.2 {}

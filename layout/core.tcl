@@ -14,12 +14,14 @@ set tune_size    12.2
 # ---------------------------------------------------------------- quad sizes
 set couple_side  25.0
 set bypass_side  20.0
-set tune_side     4.6
-set trap_side    20.4
+set tune_side     3.25
+set trap_side    14.4
 set load_w        4.0
 set load_l        2.81
 set bias_w        0.5
 set bias_l        4.0
+set switch_w     40
+set switch_ng     8
 
 # ============================================================================
 # Helpers
@@ -303,6 +305,7 @@ pcell rl   rppd     w=${load_w}u       l=${load_l}u  b=0
 pcell rb   rppd     w=${bias_w}u       l=${bias_l}u  b=0
 pcell mt   nmos     w=120u             l=0.25u       ng=24
 pcell md   nmos     w=6u               l=0.25u       ng=2
+pcell ms   nmosHV   w=${switch_w}u     l=0.45u       ng=$switch_ng
 
 load $cell -silent
 
@@ -480,23 +483,64 @@ foreach c [list -$tap $tap] {
 rect m3 [expr {-$tap - 0.4}] 7.4 [expr {-$tap + 0.4}] $top_edge
 rect m3 [expr { $tap - 0.4}] 7.4 [expr { $tap + 0.4}] $top_edge
 
-# Ct above the supply rail, with the output straps along its top edge,
-# so that a larger Ct only moves the straps up
-set tune_y  [expr {$vcc_top + 1.1}]
-set strap_y [expr {$tune_y + $tune_side + 0.6}]
+# Ct in two halves on the axis above the supply rail. The lower half has
+# its top plate on outp and the upper half on outn, so that each output
+# carries one top and one bottom plate.
+set tune_gap  2.4
+set tune_y    [expr {$vcc_top + 1.1}]
+set tune_low  [expr {$tune_y + $tune_side / 2}]
+set tune_high [expr {$tune_low + $tune_side + $tune_gap}]
+set plate_x   [expr {$tune_side / 2 + 0.3}]
 place ct [expr {-$tune_side / 2}] $tune_y
-via_stack 3 5 [expr {-$tap - 0.4}] [expr {$strap_y + 0.1}] [expr {-$tap + 0.4}] [expr {$strap_y + 1.1}]
-via_stack 3 5 [expr { $tap - 0.4}] [expr {$strap_y + 0.4}] [expr { $tap + 0.4}] [expr {$strap_y + 1.4}]
-rect m5 [expr {-$tap - 0.6}] $strap_y -0.5 [expr {$strap_y + 1.2}]
-rect m5 [expr { $tap - 0.525}] [expr {$strap_y + 0.3}] [expr { $tap + 0.525}] [expr {$strap_y + 1.5}]
-rect {m6 via5} [expr {$tap - 0.425}] [expr {$strap_y + 0.4}] [expr {$tap + 0.425}] [expr {$strap_y + 1.4}]
-rect m6 0 [expr {$tune_y + $tune_side / 2}] [expr {$tap + 0.8}] [expr {$strap_y + 1.8}]
+place ct [expr {-$tune_side / 2}] [expr {$tune_y + $tune_side + $tune_gap}]
 
-# Ctr in the top left corner, its bottom plate on the same strap
-set trap_x [expr {-$plate_edge - 0.6 - $trap_side}]
-set trap_y [expr {$top_edge - 0.6 - $trap_side}]
-place ctr $trap_x $trap_y
-rect m5 [expr {-$plate_edge - 0.6}] $strap_y [expr {-$tap - 0.6}] [expr {$strap_y + 1.2}]
+foreach {side centre} [list 1 $tune_low -1 $tune_high] {
+    set top    [expr { $side * $tap}]
+    set bottom [expr {-$side * $tap}]
+
+    # top plate to its own output on TopMetal1
+    via_stack 3 5 [expr {$top - 0.4}] [expr {$centre - 0.5}] [expr {$top + 0.4}] [expr {$centre + 0.5}]
+    rect m5 [expr {$top - 0.525}] [expr {$centre - 0.6}] [expr {$top + 0.525}] [expr {$centre + 0.6}]
+    rect {m6 via5} [expr {$top - 0.425}] [expr {$centre - 0.5}] [expr {$top + 0.425}] [expr {$centre + 0.5}]
+    rect m6 [expr {min(0, $top + $side * 0.8)}] [expr {$centre - 0.9}] \
+        [expr {max(0, $top + $side * 0.8)}] [expr {$centre + 0.9}]
+
+    # bottom plate to the other output on Metal5
+    via_stack 3 5 [expr {$bottom - 0.4}] [expr {$centre - 0.5}] [expr {$bottom + 0.4}] [expr {$centre + 0.5}]
+    rect m5 [expr {min($bottom - $side * 0.525, -$side * $plate_x)}] [expr {$centre - 0.6}] \
+        [expr {max($bottom - $side * 0.525, -$side * $plate_x)}] [expr {$centre + 0.6}]
+}
+
+# Ctr in two halves in the top left corner, each net on one top and one
+# bottom plate: trapp on the left top plate and, over a Metal5 bridge above
+# them, on the right bottom plate; trapn the other way round below them.
+set trap_right [expr {-$tap - 3.325}]
+set trap_b     [expr {$trap_right - $trap_side}]
+set trap_a     [expr {$trap_b - 2.4 - $trap_side}]
+set trap_y     [expr {$top_edge - 3.4 - $trap_side}]
+set trap_pin_a [expr {$trap_a + $trap_side / 2}]
+set trap_pin_b [expr {$trap_b + $trap_side / 2}]
+place ctr $trap_a $trap_y
+place ctr $trap_b $trap_y
+
+proc trap_via {x y} {
+    rect m5 [expr {$x - 0.525}] [expr {$y - 0.6}] [expr {$x + 0.525}] [expr {$y + 0.6}]
+    rect {m6 via5} [expr {$x - 0.425}] [expr {$y - 0.5}] [expr {$x + 0.425}] [expr {$y + 0.5}]
+}
+
+set bridge_y [expr {$top_edge - 1.3}]
+set tab_x    [expr {$trap_b + 2.0}]
+rect m6 [expr {$trap_pin_a - 1.0}] [expr {$trap_y + 2.0}] [expr {$trap_pin_a + 1.0}] $top_edge
+rect m5 $tab_x [expr {$trap_y + $trap_side}] [expr {$tab_x + 1.0}] [expr {$bridge_y + 0.5}]
+rect m5 [expr {$trap_pin_a - 0.525}] [expr {$bridge_y - 0.5}] [expr {$tab_x + 1.0}] [expr {$bridge_y + 0.5}]
+trap_via $trap_pin_a $bridge_y
+
+set bridge_y [expr {$trap_y - 1.6}]
+set tab_x    [expr {$trap_pin_a - 0.5}]
+rect m6 [expr {$trap_pin_b - 1.0}] [expr {$bridge_y - 0.9}] [expr {$trap_pin_b + 1.0}] $top_edge
+rect m5 $tab_x [expr {$bridge_y - 0.5}] [expr {$tab_x + 1.0}] $trap_y
+rect m5 $tab_x [expr {$bridge_y - 0.5}] [expr {$trap_pin_b + 0.525}] [expr {$bridge_y + 0.5}]
+trap_via $trap_pin_b $bridge_y
 
 # ---------------------------------------------------------------- bias reference
 # Rb1, Qb and Rb2 in one row above Cn, and Cb above them
@@ -533,7 +577,39 @@ rect m2 25.925 7.715 30.6 9.27
 rect m2 29.9 5.8 30.6 9.27
 rect m1 29.95 5.8 30.55 6.37
 via_stack 1 2 30.05 5.9 30.45 6.3
-rect m1 27.65 $ref_top 30.48 [expr {$ref_top + 0.3}]
+rect m1 30.02 $ref_top 32.5 [expr {$ref_top + 0.3}]
+via_stack 1 2 31.9 [expr {$ref_top - 0.2}] 32.5 [expr {$ref_top + 0.4}]
+
+# ---------------------------------------------------------------- string switch
+# Ms to the right of Rb2, sources down to a tapped ground bar that meets
+# Qb's ring, drains up to Metal2 and on to Rb2, gate strap along the top.
+set switch_x    33.0
+set switch_y     6.0
+set switch_top  [expr {$switch_x + 0.34 + 0.83 * ($switch_ng - 1) + 0.45}]
+place ms $switch_x $switch_y
+
+for {set k 0} {$k <= $switch_ng} {incr k} {
+    set x [expr {$switch_x + 0.15 + 0.83 * $k}]
+    if {$k % 2 == 0} {
+        rect m1 [expr {$x - 0.08}] [expr {$switch_y - 1.0}] [expr {$x + 0.08}] $switch_y
+    } else {
+        rect m1 [expr {$x - 0.105}] [expr {$switch_y + 0.9}] [expr {$x + 0.105}] [expr {$switch_y + 4.1}]
+        rect via1 [expr {$x - 0.1}] [expr {$switch_y + 1.0}] [expr {$x + 0.1}] [expr {$switch_y + 4.0}]
+    }
+}
+rect m2 31.9 [expr {$switch_y + 0.9}] [expr {$switch_top + 0.2}] [expr {$switch_y + 4.1}]
+rect m2 31.9 [expr {$switch_y + 0.9}] 32.5 [expr {$ref_top + 0.4}]
+
+set bar_y [expr {$switch_y - 1.7}]
+rect m1  27.65 $bar_y [expr {$switch_top + 0.3}] [expr {$bar_y + 0.7}]
+rect m1  27.65 $bar_y 28.15 5.87
+rect psd [expr {$switch_x + 0.1}] [expr {$bar_y + 0.1}] [expr {$switch_top + 0.2}] [expr {$bar_y + 0.6}]
+rect psc [expr {$switch_x + 0.3}] [expr {$bar_y + 0.2}] $switch_top [expr {$bar_y + 0.5}]
+
+set strap [expr {$switch_y + 5.1}]
+rect poly [expr {$switch_x + 0.34}] $strap $switch_top [expr {$strap + 0.8}]
+rect pc   [expr {$switch_x + 0.44}] [expr {$strap + 0.35}] [expr {$switch_top - 0.1}] [expr {$strap + 0.65}]
+rect m1   [expr {$switch_x + 0.34}] [expr {$strap + 0.2}] $east_edge [expr {$strap + 0.8}]
 
 # Cb, top plate down to vbq, bottom plate to Qb's ring and the ground line
 set bypass_x [expr {$plate_edge + 1.6}]
@@ -555,7 +631,6 @@ rect m5 17.0 20.0 [expr {$bypass_x - 0.5}] 21.2
 # the coils. Both secondary leads leave on Metal4, so each couples alike to
 # the tail's drain plate.
 set lead_y      -9.0
-set trap_centre [expr {$trap_x + $trap_side / 2}]
 
 via_stack 3 4 -1.5 -8.3 -0.9 -7.7
 rect m4 -1.6 $bottom_edge -0.8 -7.6
@@ -572,10 +647,12 @@ pin eb    m4  0.8 $bottom_edge  1.6 [expr {$bottom_edge + 0.8}]
 pin ct    m2 -0.4 $bottom_edge  0.4 [expr {$bottom_edge + 0.8}]
 pin outp  m3 [expr { $tap - 0.4}] [expr {$top_edge - 0.8}] [expr { $tap + 0.4}] $top_edge
 pin outn  m3 [expr {-$tap - 0.4}] [expr {$top_edge - 0.8}] [expr {-$tap + 0.4}] $top_edge
-pin trap  m6 [expr {$trap_centre - 1.0}] [expr {$top_edge - 1.5}] [expr {$trap_centre + 1.0}] $top_edge
+pin trapp m6 [expr {$trap_pin_a - 1.0}] [expr {$top_edge - 1.5}] [expr {$trap_pin_a + 1.0}] $top_edge
+pin trapn m6 [expr {$trap_pin_b - 1.0}] [expr {$top_edge - 1.5}] [expr {$trap_pin_b + 1.0}] $top_edge
 pin ibias m2 -10.2 $bottom_edge -9.6 [expr {$bottom_edge + 0.8}]
 pin vcc   m2  7.6 [expr {$top_edge - 0.8}] 8.4 $top_edge
 pin gnd   m1 -13.0 $bottom_edge -12.0 [expr {$bottom_edge + 0.8}]
+pin on    m1 [expr {$east_edge - 0.8}] [expr {$strap + 0.2}] $east_edge [expr {$strap + 0.8}]
 
 # inner nets that benches probe
 label_net vbq m3  24.6  8.0   25.4  8.8

@@ -8,7 +8,7 @@
 xbias   ibuf idbl iquad iout vcc gnd en on                bias
 xin     inp inn lop lon ibuf vcc gnd                      inbuf
 xdbl    lop lon col vfeed idbl vcc gnd                    doubler
-xquad   lop lon s1 s2 ct qp qn trap iquad vcc gnd         quad
+xquad   lop lon s1 s2 ct qp qn trapp trapn iquad vcc gnd on quad
 xout    qp qn outp outn vfo iout vcc gnd                  outbuf
 
 *------------------------------------------------------------ transformer
@@ -19,11 +19,13 @@ xout    qp qn outp outn vfo iout vcc gnd                  outbuf
 xxfmr   col vfeed s1 ct s2   xfmr  lp=0.4n ls=0.6n f0=18e9
 
 *------------------------------------------------------------ quad load
-* The trap coil and the quad's 0.62 pF resonate at f across the load, and
-* above f the trap is the main inductance of the 27 GHz tank.
-xlqp    qp vcc    coil  l=3n    f0=27e9
-xlqn    qn vcc    coil  l=3n    f0=27e9
-xltrap  qp trap   coil  l=0.5n  f0=9e9
+* The two trap coils and the quad's 0.62 pF resonate at f across the load,
+* and above f the trap is the main inductance of the 27 GHz tank. One coil
+* on each side keeps the load symmetric, so that 2f stays common-mode.
+xlqp    qp vcc    coil  l=3n     f0=27e9
+xlqn    qn vcc    coil  l=3n     f0=27e9
+xltrapp qp trapp  coil  l=0.25n  f0=9e9
+xltrapn qn trapn  coil  l=0.25n  f0=9e9
 
 *------------------------------------------------------------ output tank
 * The coils are fed from vfo, which the output buffer holds below vcc by its

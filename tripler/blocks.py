@@ -318,7 +318,7 @@ def quad(runner, fin, primary, levels):
     rewire(body, "xdbl", {"col": "vfeed"})
     drop(body, "cwcol")
     rewire(body, "xxfmr", {"col": "p1", "s1": "t1", "s2": "t2"})
-    rewire(body, "xquad", {"qp": "hp", "qn": "hn", "trap": "hp"})
+    rewire(body, "xquad", {"qp": "hp", "qn": "hn", "trapp": "hp", "trapn": "hn"})
     extra = runner.drive.source_lines(fin) + [
         "vs1     t1   s1    0",
         "vs2     t2   s2    0",
