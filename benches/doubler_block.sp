@@ -34,8 +34,8 @@ xxfmr   pin  vfeed s1 ct s2   xfmr  lp=0.4n ls=0.6n f0=18e9
 *------------------------------------------------------------ quad load
 xlqp    qp   vcc   coil  l=3n    f0=27e9
 xlqn    qn   vcc   coil  l=3n    f0=27e9
-xltrapp qp   trapp coil  l=0.25n f0=9e9
-xltrapn qn   trapn coil  l=0.25n f0=9e9
+xltrapp qp   trapp coil  l=0.4n f0=9e9
+xltrapn qn   trapn coil  l=0.4n f0=9e9
 
 *------------------------------------------------------------ wire loads
 * Routing estimates from the top level. Those on col and idbl are left

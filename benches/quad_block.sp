@@ -44,8 +44,8 @@ xquad   ep en e1 e2 ct qp qn trapp trapn iquad vcc 0 on quad
 *------------------------------------------------------------ load and output buffer
 xlqp    qp   vcc   coil l=3n   f0=27e9
 xlqn    qn   vcc   coil l=3n   f0=27e9
-xltrapp qp   trapp coil l=0.25n f0=9e9
-xltrapn qn   trapn coil l=0.25n f0=9e9
+xltrapp qp   trapp coil l=0.4n f0=9e9
+xltrapn qn   trapn coil l=0.4n f0=9e9
 xout    qp qn outp outn vfo iout vcc 0             outbuf
 xlop    outp vfo   coil l=0.5n f0=27e9
 xlon    outn vfo   coil l=0.5n f0=27e9

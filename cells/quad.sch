@@ -85,19 +85,19 @@ C {sg13g2_pr/rppd.sym} 520 800 0 0 {name=RLn model=rppd spiceprefix=X body=gnd b
 C {devices/lab_pin.sym} 520 770 0 0 {name=l37 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 520 830 0 0 {name=l38 sig_type=std_logic lab=outn}
 T {as RLp} 580 755 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 800 0 0 {name=Ctp model=cap_cmim spiceprefix=X m=1 w=3.25u l=3.25u}
+C {sg13g2_pr/cap_cmim.sym} 1040 800 0 0 {name=Ctp model=cap_cmim spiceprefix=X m=1 w=1.35u l=1.35u}
 C {devices/lab_pin.sym} 1040 770 0 0 {name=l39 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1040 830 0 0 {name=l40 sig_type=std_logic lab=outn}
-T {tank half, 16 fF; with Ctn it centres the tank on the extracted wiring} 1100 755 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 800 0 0 {name=Ctn model=cap_cmim spiceprefix=X m=1 w=3.25u l=3.25u}
+T {tank half, 3 fF, trims the tank centre on the extracted wiring} 1100 755 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 800 0 0 {name=Ctn model=cap_cmim spiceprefix=X m=1 w=1.35u l=1.35u}
 C {devices/lab_pin.sym} 1560 770 0 0 {name=l51 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1560 830 0 0 {name=l52 sig_type=std_logic lab=outp}
 T {as Ctp, bottom plate on outp so that both outputs see the same} 1620 755 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=Ctrp model=cap_cmim spiceprefix=X m=1 w=14.4u l=14.4u}
+C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=Ctrp model=cap_cmim spiceprefix=X m=1 w=11.4u l=11.4u}
 C {devices/lab_pin.sym} 0 970 0 0 {name=l41 sig_type=std_logic lab=trapp}
 C {devices/lab_pin.sym} 0 1030 0 0 {name=l42 sig_type=std_logic lab=trapn}
-T {trap half, 0.31 pF; the pair resonates the two 0.25 nH trap coils at 9 GHz} 60 955 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=Ctrn model=cap_cmim spiceprefix=X m=1 w=14.4u l=14.4u}
+T {trap half, 0.19 pF; the pair resonates the two 0.4 nH trap coils at 9 GHz} 60 955 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=Ctrn model=cap_cmim spiceprefix=X m=1 w=11.4u l=11.4u}
 C {devices/lab_pin.sym} 0 1170 0 0 {name=l53 sig_type=std_logic lab=trapn}
 C {devices/lab_pin.sym} 0 1230 0 0 {name=l54 sig_type=std_logic lab=trapp}
 T {as Ctrp, plates the other way round} 60 1155 0 0 0.2 0.2 {}

@@ -14,8 +14,8 @@ set tune_size    12.2
 # ---------------------------------------------------------------- quad sizes
 set couple_side  25.0
 set bypass_side  20.0
-set tune_side     3.25
-set trap_side    14.4
+set tune_side     1.35
+set trap_side    11.4
 set load_w        4.0
 set load_l        2.81
 set bias_w        0.5
@@ -502,8 +502,9 @@ foreach {side centre} [list 1 $tune_low -1 $tune_high] {
     via_stack 3 5 [expr {$top - 0.4}] [expr {$centre - 0.5}] [expr {$top + 0.4}] [expr {$centre + 0.5}]
     rect m5 [expr {$top - 0.525}] [expr {$centre - 0.6}] [expr {$top + 0.525}] [expr {$centre + 0.6}]
     rect {m6 via5} [expr {$top - 0.425}] [expr {$centre - 0.5}] [expr {$top + 0.425}] [expr {$centre + 0.5}]
-    rect m6 [expr {min(0, $top + $side * 0.8)}] [expr {$centre - 0.9}] \
-        [expr {max(0, $top + $side * 0.8)}] [expr {$centre + 0.9}]
+    set near [expr {-$side * $tune_side / 2}]
+    set far  [expr {$top + $side * 0.8}]
+    rect m6 [expr {min($near, $far)}] [expr {$centre - 0.9}] [expr {max($near, $far)}] [expr {$centre + 0.9}]
 
     # bottom plate to the other output on Metal5
     via_stack 3 5 [expr {$bottom - 0.4}] [expr {$centre - 0.5}] [expr {$bottom + 0.4}] [expr {$centre + 0.5}]
@@ -628,7 +629,7 @@ rect m5 17.0 20.0 [expr {$bypass_x - 0.5}] 21.2
 # ---------------------------------------------------------------- ports
 # Inputs on the side edges, secondary, tail and bias at the bottom edge
 # toward the transformer, outputs, trap and supply at the top edge toward
-# the coils. Both secondary leads leave on Metal4, so each couples alike to
+# the coils, and the switch's gate on the east edge. Both secondary leads leave on Metal4, so each couples alike to
 # the tail's drain plate.
 set lead_y      -9.0
 

@@ -19,13 +19,13 @@ xout    qp qn outp outn vfo iout vcc gnd                  outbuf
 xxfmr   col vfeed s1 ct s2   xfmr  lp=0.4n ls=0.6n f0=18e9
 
 *------------------------------------------------------------ quad load
-* The two trap coils and the quad's 0.62 pF resonate at f across the load,
+* The two trap coils and the quad's 0.39 pF resonate at f across the load,
 * and above f the trap is the main inductance of the 27 GHz tank. One coil
 * on each side keeps the load symmetric, so that 2f stays common-mode.
 xlqp    qp vcc    coil  l=3n     f0=27e9
 xlqn    qn vcc    coil  l=3n     f0=27e9
-xltrapp qp trapp  coil  l=0.25n  f0=9e9
-xltrapn qn trapn  coil  l=0.25n  f0=9e9
+xltrapp qp trapp  coil  l=0.4n   f0=9e9
+xltrapn qn trapn  coil  l=0.4n   f0=9e9
 
 *------------------------------------------------------------ output tank
 * The coils are fed from vfo, which the output buffer holds below vcc by its
