@@ -58,6 +58,6 @@ are listed below.
 | slow_hot_low | -4.86 | -2.91 | 33.9 | 75.2 |
 | slow_fast_passives | -4.53 | -3.00 | 39.1 | 85.2 |
 
-The larger trap coil raises the trap's series loss at f, and HRR1 fell by
-up to 4 dB. Its lowest figure is 33.9 dBc at the slow and hot crossing and
-9.5 GHz.
+The larger trap coil raises the trap's series loss at f. The worst HRR1 of
+each corner moved by -1.8 to +0.6 dB, and its lowest figure is 33.9 dBc at
+the slow and hot crossing and 9.5 GHz.
