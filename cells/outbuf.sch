@@ -14,6 +14,7 @@ C {devices/iopin.sym} -400 -360 0 0 {name=p5 lab=vload}
 C {devices/iopin.sym} -400 -330 0 0 {name=p6 lab=ibias}
 C {devices/iopin.sym} -400 -300 0 0 {name=p7 lab=vcc}
 C {devices/iopin.sym} -400 -270 0 0 {name=p8 lab=gnd}
+C {devices/iopin.sym} -400 -240 0 0 {name=p9 lab=on}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cp model=cap_cmim spiceprefix=X m=1 w=7u l=7u}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=bp}
@@ -32,10 +33,10 @@ C {devices/lab_pin.sym} -20 200 0 0 {name=l8 sig_type=std_logic lab=vbo}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l9 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l10 sig_type=std_logic lab=gnd}
 T {VBE-tracking base bias keeps the tail sinks in saturation} 60 155 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 200 0 0 {name=Rb2 model=rppd spiceprefix=X body=gnd b=0 m=1 w=0.5u l=6u}
+C {sg13g2_pr/rppd.sym} 520 200 0 0 {name=Rb2 model=rppd spiceprefix=X body=gnd b=0 m=1 w=0.5u l=5.7u}
 C {devices/lab_pin.sym} 520 170 0 0 {name=l11 sig_type=std_logic lab=xb}
-C {devices/lab_pin.sym} 520 230 0 0 {name=l12 sig_type=std_logic lab=gnd}
-T {3.2 kohm, puts the base bias near 1.2 V} 580 155 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 520 230 0 0 {name=l12 sig_type=std_logic lab=sw}
+T {3.0 kohm, with Ms's 140 ohm puts the base bias near 1.2 V} 580 155 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 200 0 0 {name=Cb model=cap_cmim spiceprefix=X m=1 w=20u l=20u}
 C {devices/lab_pin.sym} 1040 170 0 0 {name=l13 sig_type=std_logic lab=vbo}
 C {devices/lab_pin.sym} 1040 230 0 0 {name=l14 sig_type=std_logic lab=gnd}
@@ -75,7 +76,7 @@ C {devices/lab_pin.sym} 20 770 0 1 {name=l33 sig_type=std_logic lab=e1}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l34 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l35 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l36 sig_type=std_logic lab=gnd}
-T {21x, so the tail stays above 10 mA at slow_cold, worst 0.8 V} 60 755 0 0 0.2 0.2 {}
+T {21x, so the tail stays above 10 mA at slow_cold, worst 1.07 V (powered down, fast_hot)} 60 755 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 800 0 0 {name=Mt2 model=sg13_lv_nmos spiceprefix=X ng=30 m=1 w=150u l=0.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=24p ad=22.5p ps=169.6u pd=159u}
 C {devices/lab_pin.sym} 540 770 0 1 {name=l37 sig_type=std_logic lab=e2}
 C {devices/lab_pin.sym} 500 800 0 0 {name=l38 sig_type=std_logic lab=ibias}
@@ -90,3 +91,9 @@ C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=Cd model=cap_cmim spiceprefix=X m=1 
 C {devices/lab_pin.sym} 0 970 0 0 {name=l43 sig_type=std_logic lab=vload}
 C {devices/lab_pin.sym} 0 1030 0 0 {name=l44 sig_type=std_logic lab=gnd}
 T {5.4 pF returns the load coils' common-mode current} 60 955 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1000 0 0 {name=Ms model=sg13_hv_nmos spiceprefix=X ng=4 m=1 w=20u l=0.45u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.5p ad=3p ps=31.8u pd=21.2u}
+C {devices/lab_pin.sym} 540 970 0 1 {name=l45 sig_type=std_logic lab=sw}
+C {devices/lab_pin.sym} 500 1000 0 0 {name=l46 sig_type=std_logic lab=on}
+C {devices/lab_pin.sym} 540 1030 0 1 {name=l47 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 540 1000 0 1 {name=l48 sig_type=std_logic lab=gnd}
+T {opens the base string with on low, 18 mV at tt, hv because sw floats to 1.28 V} 580 955 0 0 0.2 0.2 {}

@@ -9,7 +9,7 @@ xbias   ibuf idbl iquad iout vcc gnd en on                bias
 xin     inp inn lop lon ibuf vcc gnd                      inbuf
 xdbl    lop lon col vfeed idbl vcc gnd                    doubler
 xquad   lop lon s1 s2 ct qp qn trap iquad vcc gnd         quad
-xout    qp qn outp outn vfo iout vcc gnd                  outbuf
+xout    qp qn outp outn vfo iout vcc gnd on               outbuf
 
 *------------------------------------------------------------ transformer
 * The doubler's 2f current flows in the primary. The secondary's halves
