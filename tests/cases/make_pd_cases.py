@@ -1,0 +1,46 @@
+# ----------------------------------------------------------------------------
+# make_pd_cases.py
+# Writes the broken pd_*.dat and wake_*.dat cases for the posts' tests
+# ----------------------------------------------------------------------------
+from pathlib import Path
+
+import numpy as np
+
+import wrdata
+
+OUT  = Path(__file__).resolve().parent
+FIN  = 9e9
+VDD  = 1.5
+EDGE = 1e-9
+
+# ---------------------------------------------------------------- pd
+PD_NAMES = ["time", "fin", "edge", "ven", "vcc", "isup"]
+
+t = np.arange(0, 101e-9 + 1e-13, 0.5e-9)
+pd = [t, np.full_like(t, FIN), np.full_like(t, EDGE), np.where(t < EDGE, 0.7 * VDD, 0.3 * VDD),
+      np.full_like(t, VDD), np.full_like(t, 2e-6)]
+
+wrdata.write(OUT / "pd_truncated.dat", pd, PD_NAMES)
+text = (OUT / "pd_truncated.dat").read_text()
+(OUT / "pd_truncated.dat").unlink()
+(OUT / "pd_truncated_midline.dat").write_text(text[: len(text) // 2 - 7])
+
+# a letter O in place of a zero
+lines = text.splitlines()
+lines[150] = lines[150].replace("2.0000000000e-06", "2.00000O0000e-06")
+(OUT / "pd_garbled.dat").write_text("\n".join(lines) + "\n")
+
+wrdata.write(OUT / "pd_short.dat", pd, PD_NAMES, rows=slice(0, 1))
+
+# ---------------------------------------------------------------- wake
+WAKE_NAMES = ["time", "fin", "edge", "i_core", "ref_core"]
+
+t = np.arange(0, 41e-9 + 1e-13, 0.5e-9)
+wake = [t, np.full_like(t, FIN), np.full_like(t, EDGE), np.full_like(t, 1e-4), np.full_like(t, 1e-4)]
+
+wrdata.write(OUT / "wake_garbled.dat", wake, WAKE_NAMES)
+lines = (OUT / "wake_garbled.dat").read_text().splitlines()
+lines[60] = lines[60].replace("1.0000000000e-04", "1.0000000000e-0x", 1)
+(OUT / "wake_garbled.dat").write_text("\n".join(lines) + "\n")
+
+wrdata.write(OUT / "wake_short.dat", wake, WAKE_NAMES, rows=slice(0, 1))
