@@ -36,7 +36,7 @@ T {VBE-tracking base bias keeps the tail sinks in saturation} 60 155 0 0 0.2 0.2
 C {sg13g2_pr/rppd.sym} 520 200 0 0 {name=Rb2 model=rppd spiceprefix=X body=gnd b=0 m=1 w=0.5u l=5.7u}
 C {devices/lab_pin.sym} 520 170 0 0 {name=l11 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} 520 230 0 0 {name=l12 sig_type=std_logic lab=sw}
-T {3.0 kohm, with Ms's 140 ohm puts the base bias near 1.2 V} 580 155 0 0 0.2 0.2 {}
+T {3.0 kohm, with Ms's 150 ohm puts the base bias near 1.2 V} 580 155 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 200 0 0 {name=Cb model=cap_cmim spiceprefix=X m=1 w=20u l=20u}
 C {devices/lab_pin.sym} 1040 170 0 0 {name=l13 sig_type=std_logic lab=vbo}
 C {devices/lab_pin.sym} 1040 230 0 0 {name=l14 sig_type=std_logic lab=gnd}
