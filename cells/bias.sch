@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {bias.sch
-PTAT bias with start-up and output mirror} -1400 -820 0 0 0.4 0.4 {}
+PTAT bias with start-up, output mirror and enable} -1400 -820 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -1400 -680 0 0 {name=p1 lab=ibuf}
 C {devices/iopin.sym} -1400 -650 0 0 {name=p2 lab=idbl}
 C {devices/iopin.sym} -1400 -620 0 0 {name=p3 lab=iquad}
@@ -15,270 +15,313 @@ C {devices/iopin.sym} -1400 -530 0 0 {name=p6 lab=gnd}
 C {devices/iopin.sym} -1400 -500 0 0 {name=p7 lab=en}
 C {devices/iopin.sym} -1400 -470 0 0 {name=p8 lab=on}
 T {PTAT core} -1300 -480 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -200 -400 0 0 {name=MP1
-l=0.45u
-w=8u
-ng=2
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -400 0 0 {name=MP1
+l=1.1u
+w=1.35u
+ng=1
 m=1
-model=sg13_hv_pmos
+model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.4p ad=1.2p ps=17.2u pd=8.6u
+as=0.405p ad=0.405p ps=3.3u pd=3.3u
 }
 C {devices/lab_pin.sym} -180 -430 0 1 {name=l1 lab=vcc}
 C {devices/lab_pin.sym} -220 -400 0 0 {name=l2 lab=pcore}
 C {devices/lab_pin.sym} -180 -370 0 1 {name=l3 lab=pcore}
 C {devices/lab_pin.sym} -180 -400 0 1 {name=l4 lab=vcc}
-T {core diode, 2 x 4u/0.45u
-15 uA at about 1.9 uA/um keeps
-Q2 out of saturation at slow_cold} -240 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -400 0 0 {name=MP2
+T {core diode, 15 uA at about 12 uA per square,
+strong inversion keeps Q2 out of saturation
+and the copy to MP3 within 1 percent,
+worst 1.0 V} -240 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MP3
+l=1.1u
+w=5.4u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.215p ad=0.81p ps=9.9u pd=6.6u
+}
+C {devices/lab_pin.sym} 220 -430 0 1 {name=l5 lab=vcc}
+C {devices/lab_pin.sym} 180 -400 0 0 {name=l6 lab=pcore}
+C {devices/lab_pin.sym} 220 -370 0 1 {name=l7 lab=p3}
+C {devices/lab_pin.sym} 220 -400 0 1 {name=l8 lab=vcc}
+T {four units of MP1, about 53 uA into the NMOS copy,
+worst 1.0 V (p3 is held at vcc when off)} 160 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -400 0 0 {name=MS3
 l=0.45u
-w=8u
-ng=2
+w=20u
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.4p ad=1.2p ps=17.2u pd=8.6u
+as=4.5p ad=3p ps=31.8u pd=21.2u
 }
-C {devices/lab_pin.sym} 220 -430 0 1 {name=l5 lab=vcc}
-C {devices/lab_pin.sym} 180 -400 0 0 {name=l6 lab=pcore}
-C {devices/lab_pin.sym} 220 -370 0 1 {name=l7 lab=vb}
-C {devices/lab_pin.sym} 220 -400 0 1 {name=l8 lab=vcc}
-T {core mirror, equal to MP1} 160 -340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 520 -430 0 1 {name=l9 lab=p3}
+C {devices/lab_pin.sym} 480 -400 0 0 {name=l10 lab=enb}
+C {devices/lab_pin.sym} 520 -370 0 1 {name=l11 lab=nref}
+C {devices/lab_pin.sym} 520 -400 0 1 {name=l12 lab=vcc}
+T {run switch, under 50 mV drop,
+keeps vcc off MP3 when powered down} 460 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -1300 -100 0 0 {name=Q2A
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {devices/lab_pin.sym} -1280 -130 0 1 {name=l9 lab=pcore}
-C {devices/lab_pin.sym} -1320 -100 0 0 {name=l10 lab=vb}
-C {devices/lab_pin.sym} -1280 -70 0 1 {name=l11 lab=e2}
-C {devices/lab_pin.sym} -1280 -100 0 1 {name=l12 lab=gnd}
+C {devices/lab_pin.sym} -1280 -130 0 1 {name=l13 lab=pcore}
+C {devices/lab_pin.sym} -1320 -100 0 0 {name=l14 lab=vb}
+C {devices/lab_pin.sym} -1280 -70 0 1 {name=l15 lab=e2}
+C {devices/lab_pin.sym} -1280 -100 0 1 {name=l16 lab=gnd}
 C {sg13g2_pr/npn13G2.sym} -1160 -100 0 0 {name=Q2B
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {devices/lab_pin.sym} -1140 -130 0 1 {name=l13 lab=pcore}
-C {devices/lab_pin.sym} -1180 -100 0 0 {name=l14 lab=vb}
-C {devices/lab_pin.sym} -1140 -70 0 1 {name=l15 lab=e2}
-C {devices/lab_pin.sym} -1140 -100 0 1 {name=l16 lab=gnd}
+C {devices/lab_pin.sym} -1140 -130 0 1 {name=l17 lab=pcore}
+C {devices/lab_pin.sym} -1180 -100 0 0 {name=l18 lab=vb}
+C {devices/lab_pin.sym} -1140 -70 0 1 {name=l19 lab=e2}
+C {devices/lab_pin.sym} -1140 -100 0 1 {name=l20 lab=gnd}
 C {sg13g2_pr/npn13G2.sym} -1020 -100 0 0 {name=Q2C
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {devices/lab_pin.sym} -1000 -130 0 1 {name=l17 lab=pcore}
-C {devices/lab_pin.sym} -1040 -100 0 0 {name=l18 lab=vb}
-C {devices/lab_pin.sym} -1000 -70 0 1 {name=l19 lab=e2}
-C {devices/lab_pin.sym} -1000 -100 0 1 {name=l20 lab=gnd}
+C {devices/lab_pin.sym} -1000 -130 0 1 {name=l21 lab=pcore}
+C {devices/lab_pin.sym} -1040 -100 0 0 {name=l22 lab=vb}
+C {devices/lab_pin.sym} -1000 -70 0 1 {name=l23 lab=e2}
+C {devices/lab_pin.sym} -1000 -100 0 1 {name=l24 lab=gnd}
 C {sg13g2_pr/npn13G2.sym} -880 -100 0 0 {name=Q2D
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {devices/lab_pin.sym} -860 -130 0 1 {name=l21 lab=pcore}
-C {devices/lab_pin.sym} -900 -100 0 0 {name=l22 lab=vb}
-C {devices/lab_pin.sym} -860 -70 0 1 {name=l23 lab=e2}
-C {devices/lab_pin.sym} -860 -100 0 1 {name=l24 lab=gnd}
+C {devices/lab_pin.sym} -860 -130 0 1 {name=l25 lab=pcore}
+C {devices/lab_pin.sym} -900 -100 0 0 {name=l26 lab=vb}
+C {devices/lab_pin.sym} -860 -70 0 1 {name=l27 lab=e2}
+C {devices/lab_pin.sym} -860 -100 0 1 {name=l28 lab=gnd}
 C {sg13g2_pr/npn13G2.sym} -740 -100 0 0 {name=Q2E
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {devices/lab_pin.sym} -720 -130 0 1 {name=l25 lab=pcore}
-C {devices/lab_pin.sym} -760 -100 0 0 {name=l26 lab=vb}
-C {devices/lab_pin.sym} -720 -70 0 1 {name=l27 lab=e2}
-C {devices/lab_pin.sym} -720 -100 0 1 {name=l28 lab=gnd}
+C {devices/lab_pin.sym} -720 -130 0 1 {name=l29 lab=pcore}
+C {devices/lab_pin.sym} -760 -100 0 0 {name=l30 lab=vb}
+C {devices/lab_pin.sym} -720 -70 0 1 {name=l31 lab=e2}
+C {devices/lab_pin.sym} -720 -100 0 1 {name=l32 lab=gnd}
 C {sg13g2_pr/npn13G2.sym} -600 -100 0 0 {name=Q2F
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {devices/lab_pin.sym} -580 -130 0 1 {name=l29 lab=pcore}
-C {devices/lab_pin.sym} -620 -100 0 0 {name=l30 lab=vb}
-C {devices/lab_pin.sym} -580 -70 0 1 {name=l31 lab=e2}
-C {devices/lab_pin.sym} -580 -100 0 1 {name=l32 lab=gnd}
+C {devices/lab_pin.sym} -580 -130 0 1 {name=l33 lab=pcore}
+C {devices/lab_pin.sym} -620 -100 0 0 {name=l34 lab=vb}
+C {devices/lab_pin.sym} -580 -70 0 1 {name=l35 lab=e2}
+C {devices/lab_pin.sym} -580 -100 0 1 {name=l36 lab=gnd}
 C {sg13g2_pr/npn13G2.sym} -460 -100 0 0 {name=Q2G
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {devices/lab_pin.sym} -440 -130 0 1 {name=l33 lab=pcore}
-C {devices/lab_pin.sym} -480 -100 0 0 {name=l34 lab=vb}
-C {devices/lab_pin.sym} -440 -70 0 1 {name=l35 lab=e2}
-C {devices/lab_pin.sym} -440 -100 0 1 {name=l36 lab=gnd}
+C {devices/lab_pin.sym} -440 -130 0 1 {name=l37 lab=pcore}
+C {devices/lab_pin.sym} -480 -100 0 0 {name=l38 lab=vb}
+C {devices/lab_pin.sym} -440 -70 0 1 {name=l39 lab=e2}
+C {devices/lab_pin.sym} -440 -100 0 1 {name=l40 lab=gnd}
 C {sg13g2_pr/npn13G2.sym} -320 -100 0 0 {name=Q2H
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {devices/lab_pin.sym} -300 -130 0 1 {name=l37 lab=pcore}
-C {devices/lab_pin.sym} -340 -100 0 0 {name=l38 lab=vb}
-C {devices/lab_pin.sym} -300 -70 0 1 {name=l39 lab=e2}
-C {devices/lab_pin.sym} -300 -100 0 1 {name=l40 lab=gnd}
-T {Q2A to Q2H: eight unit emitters against Q1 (1:8),
-VT ln 8 = 54 mV across R1 at tt} -1300 -40 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -300 -130 0 1 {name=l41 lab=pcore}
+C {devices/lab_pin.sym} -340 -100 0 0 {name=l42 lab=vb}
+C {devices/lab_pin.sym} -300 -70 0 1 {name=l43 lab=e2}
+C {devices/lab_pin.sym} -300 -100 0 1 {name=l44 lab=gnd}
+T {Q2A to Q2H: eight unit emitters against Q1 (1:8), and Q1 carries
+about 11 times their current, so VT ln 85 = 115 mV across R1 at tt} -1300 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 200 -100 0 0 {name=Q1
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {devices/lab_pin.sym} 220 -130 0 1 {name=l41 lab=vb}
-C {devices/lab_pin.sym} 180 -100 0 0 {name=l42 lab=vb}
-C {devices/lab_pin.sym} 220 -70 0 1 {name=l43 lab=gnd}
-C {devices/lab_pin.sym} 220 -100 0 1 {name=l44 lab=gnd}
-T {Q1: unit emitter, diode} 160 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -1000 120 0 0 {name=R1
-w=1u
-l=13.85u
+C {devices/lab_pin.sym} 220 -130 0 1 {name=l45 lab=vb}
+C {devices/lab_pin.sym} 180 -100 0 0 {name=l46 lab=vb}
+C {devices/lab_pin.sym} 220 -70 0 1 {name=l47 lab=gnd}
+C {devices/lab_pin.sym} 220 -100 0 1 {name=l48 lab=gnd}
+T {Q1: unit emitter, diode,
+fed from the output line by MP2} 160 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -1000 140 0 0 {name=R1
+w=2u
+l=62.3u
 model=rppd
 body=gnd
 spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} -1000 90 0 1 {name=l45 lab=e2}
-C {devices/lab_pin.sym} -1000 150 0 1 {name=l46 lab=gnd}
-T {R1: about 3.6 kohm, 15 uA core
-length trimmed for 200 uA on ibuf at tt} -960 100 0 0 0.2 0.2 {}
-T {output mirror} 500 -480 0 0 0.4 0.4 {}
-C {sg13g2_pr/npn13G2.sym} 560 -100 0 0 {name=QRA
-model=npn13G2
+C {devices/lab_pin.sym} -1000 110 0 1 {name=l49 lab=e2}
+C {devices/lab_pin.sym} -1000 170 0 1 {name=l50 lab=gnd}
+T {R1: about 7.6 kohm, length trimmed
+for 200 uA on ibuf at tt} -960 120 0 0 0.2 0.2 {}
+T {NMOS copy} 500 -200 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=MN_ref
+l=3.2u
+w=3.2u
+ng=2
+m=1
+model=sg13_lv_nmos
 spiceprefix=X
-Nx=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.96p ad=0.48p ps=7.6u pd=3.8u
 }
-C {devices/lab_pin.sym} 580 -130 0 1 {name=l47 lab=pout}
-C {devices/lab_pin.sym} 540 -100 0 0 {name=l48 lab=vb}
-C {devices/lab_pin.sym} 580 -70 0 1 {name=l49 lab=gnd}
-C {devices/lab_pin.sym} 580 -100 0 1 {name=l50 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 700 -100 0 0 {name=QRB
-model=npn13G2
+C {devices/lab_pin.sym} 520 -130 0 1 {name=l51 lab=nref}
+C {devices/lab_pin.sym} 480 -100 0 0 {name=l52 lab=nref}
+C {devices/lab_pin.sym} 520 -70 0 1 {name=l53 lab=gnd}
+C {devices/lab_pin.sym} 520 -100 0 1 {name=l54 lab=gnd}
+T {copy diode, long channel for
+0.6 percent against MN_copy, worst 1.1 V} 460 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 0 0 {name=MN_copy
+l=3.2u
+w=4.8u
+ng=3
+m=1
+model=sg13_lv_nmos
 spiceprefix=X
-Nx=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.96p ad=0.96p ps=7.6u pd=7.6u
 }
-C {devices/lab_pin.sym} 720 -130 0 1 {name=l51 lab=pout}
-C {devices/lab_pin.sym} 680 -100 0 0 {name=l52 lab=vb}
-C {devices/lab_pin.sym} 720 -70 0 1 {name=l53 lab=gnd}
-C {devices/lab_pin.sym} 720 -100 0 1 {name=l54 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 840 -100 0 0 {name=QRC
-model=npn13G2
+C {devices/lab_pin.sym} 820 -130 0 1 {name=l55 lab=ncopy}
+C {devices/lab_pin.sym} 780 -100 0 0 {name=l56 lab=nref}
+C {devices/lab_pin.sym} 820 -70 0 1 {name=l57 lab=gnd}
+C {devices/lab_pin.sym} 820 -100 0 1 {name=l58 lab=gnd}
+T {1.5 times MN_ref, 80 uA into MP_ref,
+worst 1.1 V behind MS_copy} 760 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 150 0 0 {name=MS_copy
+l=0.45u
+w=8u
+ng=2
+m=1
+model=sg13_hv_nmos
 spiceprefix=X
-Nx=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.4p ad=1.2p ps=17.2u pd=8.6u
 }
-C {devices/lab_pin.sym} 860 -130 0 1 {name=l55 lab=pout}
-C {devices/lab_pin.sym} 820 -100 0 0 {name=l56 lab=vb}
-C {devices/lab_pin.sym} 860 -70 0 1 {name=l57 lab=gnd}
-C {devices/lab_pin.sym} 860 -100 0 1 {name=l58 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 980 -100 0 0 {name=QRD
-model=npn13G2
-spiceprefix=X
-Nx=1
-}
-C {devices/lab_pin.sym} 1000 -130 0 1 {name=l59 lab=pout}
-C {devices/lab_pin.sym} 960 -100 0 0 {name=l60 lab=vb}
-C {devices/lab_pin.sym} 1000 -70 0 1 {name=l61 lab=gnd}
-C {devices/lab_pin.sym} 1000 -100 0 1 {name=l62 lab=gnd}
-T {QRA to QRD: four units copy Q1,
-60 uA into MP_ref} 520 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -400 0 0 {name=MP_ref
-l=0.4u
-w=13.2u
-ng=6
+C {devices/lab_pin.sym} 820 120 0 1 {name=l59 lab=pout}
+C {devices/lab_pin.sym} 780 150 0 0 {name=l60 lab=on}
+C {devices/lab_pin.sym} 820 180 0 1 {name=l61 lab=ncopy}
+C {devices/lab_pin.sym} 820 150 0 1 {name=l62 lab=gnd}
+T {run switch, keeps vcc off MN_copy
+when powered down} 760 210 0 0 0.2 0.2 {}
+T {output mirror} 1000 -480 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -400 0 0 {name=MP_ref
+l=0.8u
+w=26.8u
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.64p ad=1.98p ps=20u pd=15u
+as=6.03p ad=4.02p ps=42u pd=28u
 }
-C {devices/lab_pin.sym} 620 -430 0 1 {name=l63 lab=vcc}
-C {devices/lab_pin.sym} 580 -400 0 0 {name=l64 lab=pout}
-C {devices/lab_pin.sym} 620 -370 0 1 {name=l65 lab=pout}
-C {devices/lab_pin.sym} 620 -400 0 1 {name=l66 lab=vcc}
-T {reference diode, 6 x 2.2u/0.4u
-10 uA per finger, short L and
-high density keep pout fast} 560 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -400 0 0 {name=MP_ibuf
-l=0.4u
-w=44u
-ng=20
+C {devices/lab_pin.sym} 1020 -430 0 1 {name=l63 lab=vcc}
+C {devices/lab_pin.sym} 980 -400 0 0 {name=l64 lab=pout}
+C {devices/lab_pin.sym} 1020 -370 0 1 {name=l65 lab=pout}
+C {devices/lab_pin.sym} 1020 -400 0 1 {name=l66 lab=vcc}
+T {reference diode, 4 units of 20 uA,
+L = 0.8u against the kit's length spread} 960 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -400 0 0 {name=MP2
+l=0.8u
+w=53.6u
+ng=8
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7.26p ad=6.6p ps=55u pd=50u
+as=10.05p ad=8.04p ps=70u pd=56u
 }
-C {devices/lab_pin.sym} 1020 -430 0 1 {name=l67 lab=vcc}
-C {devices/lab_pin.sym} 980 -400 0 0 {name=l68 lab=pout}
-C {devices/lab_pin.sym} 1020 -370 0 1 {name=l69 lab=ibuf}
-C {devices/lab_pin.sym} 1020 -400 0 1 {name=l70 lab=vcc}
-T {20 fingers, 200 uA} 960 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -400 0 0 {name=MP_idbl
-l=0.4u
-w=22u
+C {devices/lab_pin.sym} 1320 -430 0 1 {name=l67 lab=vcc}
+C {devices/lab_pin.sym} 1280 -400 0 0 {name=l68 lab=pout}
+C {devices/lab_pin.sym} 1320 -370 0 1 {name=l69 lab=vb}
+C {devices/lab_pin.sym} 1320 -400 0 1 {name=l70 lab=vcc}
+T {8 units, 160 uA into Q1} 1260 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -400 0 0 {name=MP_ibuf
+l=0.8u
+w=67u
 ng=10
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.96p ad=3.3p ps=30u pd=25u
+as=12.06p ad=10.05p ps=84u pd=70u
 }
-C {devices/lab_pin.sym} 1320 -430 0 1 {name=l71 lab=vcc}
-C {devices/lab_pin.sym} 1280 -400 0 0 {name=l72 lab=pout}
-C {devices/lab_pin.sym} 1320 -370 0 1 {name=l73 lab=idbl}
-C {devices/lab_pin.sym} 1320 -400 0 1 {name=l74 lab=vcc}
-T {10 fingers, 100 uA} 1260 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -400 0 0 {name=MP_iquad
-l=0.4u
-w=44u
+C {devices/lab_pin.sym} 1620 -430 0 1 {name=l71 lab=vcc}
+C {devices/lab_pin.sym} 1580 -400 0 0 {name=l72 lab=pout}
+C {devices/lab_pin.sym} 1620 -370 0 1 {name=l73 lab=ibuf}
+C {devices/lab_pin.sym} 1620 -400 0 1 {name=l74 lab=vcc}
+T {10 units, 200 uA} 1560 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -400 0 0 {name=MP_idbl
+l=0.8u
+w=33.5u
+ng=5
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=6.03p ad=6.03p ps=42u pd=42u
+}
+C {devices/lab_pin.sym} 1920 -430 0 1 {name=l75 lab=vcc}
+C {devices/lab_pin.sym} 1880 -400 0 0 {name=l76 lab=pout}
+C {devices/lab_pin.sym} 1920 -370 0 1 {name=l77 lab=idbl}
+C {devices/lab_pin.sym} 1920 -400 0 1 {name=l78 lab=vcc}
+T {5 units, 100 uA} 1860 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -400 0 0 {name=MP_iquad
+l=0.8u
+w=67u
+ng=10
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=12.06p ad=10.05p ps=84u pd=70u
+}
+C {devices/lab_pin.sym} 2220 -430 0 1 {name=l79 lab=vcc}
+C {devices/lab_pin.sym} 2180 -400 0 0 {name=l80 lab=pout}
+C {devices/lab_pin.sym} 2220 -370 0 1 {name=l81 lab=iquad}
+C {devices/lab_pin.sym} 2220 -400 0 1 {name=l82 lab=vcc}
+T {10 units, 200 uA} 2160 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -400 0 0 {name=MP_iout
+l=0.8u
+w=134u
 ng=20
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7.26p ad=6.6p ps=55u pd=50u
+as=22.11p ad=20.1p ps=154u pd=140u
 }
-C {devices/lab_pin.sym} 1620 -430 0 1 {name=l75 lab=vcc}
-C {devices/lab_pin.sym} 1580 -400 0 0 {name=l76 lab=pout}
-C {devices/lab_pin.sym} 1620 -370 0 1 {name=l77 lab=iquad}
-C {devices/lab_pin.sym} 1620 -400 0 1 {name=l78 lab=vcc}
-T {20 fingers, 200 uA} 1560 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -400 0 0 {name=MP_iout
-l=0.4u
-w=88u
-ng=40
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=13.86p ad=13.2p ps=105u pd=100u
-}
-C {devices/lab_pin.sym} 1920 -430 0 1 {name=l79 lab=vcc}
-C {devices/lab_pin.sym} 1880 -400 0 0 {name=l80 lab=pout}
-C {devices/lab_pin.sym} 1920 -370 0 1 {name=l81 lab=iout}
-C {devices/lab_pin.sym} 1920 -400 0 1 {name=l82 lab=vcc}
-T {40 fingers, 400 uA} 1860 -340 0 0 0.2 0.2 {}
-T {start-up} 1400 -180 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1450 -100 0 0 {name=MP_sense
-l=0.4u
-w=4u
+C {devices/lab_pin.sym} 2520 -430 0 1 {name=l83 lab=vcc}
+C {devices/lab_pin.sym} 2480 -400 0 0 {name=l84 lab=pout}
+C {devices/lab_pin.sym} 2520 -370 0 1 {name=l85 lab=iout}
+C {devices/lab_pin.sym} 2520 -400 0 1 {name=l86 lab=vcc}
+T {20 units, 400 uA} 2460 -340 0 0 0.2 0.2 {}
+T {start-up} 1000 100 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 200 0 0 {name=MP_sense
+l=0.8u
+w=6.7u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.2p ad=1.2p ps=8.6u pd=8.6u
+as=2.01p ad=2.01p ps=14u pd=14u
 }
-C {devices/lab_pin.sym} 1470 -130 0 1 {name=l83 lab=vcc}
-C {devices/lab_pin.sym} 1430 -100 0 0 {name=l84 lab=pout}
-C {devices/lab_pin.sym} 1470 -70 0 1 {name=l85 lab=sense}
-C {devices/lab_pin.sym} 1470 -100 0 1 {name=l86 lab=vcc}
-T {copy of the output line,
-4u against MN_sink, trips at
-33 to 45 percent of final current} 1410 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1450 200 0 0 {name=MN_sink
+C {devices/lab_pin.sym} 1020 170 0 1 {name=l87 lab=vcc}
+C {devices/lab_pin.sym} 980 200 0 0 {name=l88 lab=pout}
+C {devices/lab_pin.sym} 1020 230 0 1 {name=l89 lab=sense}
+C {devices/lab_pin.sym} 1020 200 0 1 {name=l90 lab=vcc}
+T {one output unit, trips at 35 to 45
+percent of final current} 960 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 450 0 0 {name=MN_sink
 l=2u
 w=0.3u
 ng=1
@@ -288,14 +331,13 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 }
-C {devices/lab_pin.sym} 1470 170 0 1 {name=l87 lab=sense}
-C {devices/lab_pin.sym} 1430 200 0 0 {name=l88 lab=vcc}
-C {devices/lab_pin.sym} 1470 230 0 1 {name=l89 lab=gnd}
-C {devices/lab_pin.sym} 1470 200 0 1 {name=l90 lab=gnd}
-T {weak sink, about 7 uA,
-holds sense low while
-the outputs are off} 1410 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1850 -100 0 0 {name=MP_kick
+C {devices/lab_pin.sym} 1020 420 0 1 {name=l91 lab=sense}
+C {devices/lab_pin.sym} 980 450 0 0 {name=l92 lab=on}
+C {devices/lab_pin.sym} 1020 480 0 1 {name=l93 lab=gnd}
+C {devices/lab_pin.sym} 1020 450 0 1 {name=l94 lab=gnd}
+T {weak sink, about 7 uA, holds sense low
+while the outputs are off} 960 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 200 0 0 {name=MP_kick
 l=0.45u
 w=3u
 ng=1
@@ -305,15 +347,29 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.9p ad=0.9p ps=6.6u pd=6.6u
 }
-C {devices/lab_pin.sym} 1870 -130 0 1 {name=l91 lab=vcc}
-C {devices/lab_pin.sym} 1830 -100 0 0 {name=l92 lab=sense}
-C {devices/lab_pin.sym} 1870 -70 0 1 {name=l93 lab=vb}
-C {devices/lab_pin.sym} 1870 -100 0 1 {name=l94 lab=vcc}
+C {devices/lab_pin.sym} 1320 170 0 1 {name=l95 lab=on}
+C {devices/lab_pin.sym} 1280 200 0 0 {name=l96 lab=sense}
+C {devices/lab_pin.sym} 1320 230 0 1 {name=l97 lab=vb}
+C {devices/lab_pin.sym} 1320 200 0 1 {name=l98 lab=vcc}
 T {feeds vb while sense is low,
-the QR bank then pulls pout down,
-below 1 nA at the operating point} 1810 -40 0 0 0.2 0.2 {}
-T {enable buffer} 2200 -480 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2250 -400 0 0 {name=MI1P
+below 1 nA at the operating point} 1260 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 450 0 0 {name=MP_kref
+l=0.45u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.2p ad=1.2p ps=8.6u pd=8.6u
+}
+C {devices/lab_pin.sym} 1320 420 0 1 {name=l99 lab=on}
+C {devices/lab_pin.sym} 1280 450 0 0 {name=l100 lab=sense}
+C {devices/lab_pin.sym} 1320 480 0 1 {name=l101 lab=nref}
+C {devices/lab_pin.sym} 1320 450 0 1 {name=l102 lab=vcc}
+T {charges the copy gates, about
+100 uA while sense is low} 1260 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 200 0 0 {name=MP_pull
 l=0.45u
 w=1u
 ng=1
@@ -323,11 +379,28 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 }
-C {devices/lab_pin.sym} 2270 -430 0 1 {name=l200 lab=vcc}
-C {devices/lab_pin.sym} 2230 -400 0 0 {name=l201 lab=en}
-C {devices/lab_pin.sym} 2270 -370 0 1 {name=l202 lab=enb}
-C {devices/lab_pin.sym} 2270 -400 0 1 {name=l203 lab=vcc}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2250 -250 0 0 {name=MI1N
+C {devices/lab_pin.sym} 1620 170 0 1 {name=l103 lab=on}
+C {devices/lab_pin.sym} 1580 200 0 0 {name=l104 lab=sense}
+C {devices/lab_pin.sym} 1620 230 0 1 {name=l105 lab=kick}
+C {devices/lab_pin.sym} 1620 200 0 1 {name=l106 lab=vcc}
+T {raises kick while sense is low} 1560 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 450 0 0 {name=MN_kick
+l=2u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.09p ad=0.09p ps=1.2u pd=1.2u
+}
+C {devices/lab_pin.sym} 1620 420 0 1 {name=l107 lab=kick}
+C {devices/lab_pin.sym} 1580 450 0 0 {name=l108 lab=vcc}
+C {devices/lab_pin.sym} 1620 480 0 1 {name=l109 lab=gnd}
+C {devices/lab_pin.sym} 1620 450 0 1 {name=l110 lab=gnd}
+T {weak sink, holds kick low
+once sense is high} 1560 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 450 0 0 {name=MN_kcore
 l=1u
 w=0.3u
 ng=1
@@ -337,25 +410,75 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 }
-C {devices/lab_pin.sym} 2270 -280 0 1 {name=l204 lab=enb}
-C {devices/lab_pin.sym} 2230 -250 0 0 {name=l205 lab=en}
-C {devices/lab_pin.sym} 2270 -220 0 1 {name=l206 lab=gnd}
-C {devices/lab_pin.sym} 2270 -250 0 1 {name=l207 lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2550 -400 0 0 {name=MI2P
+C {devices/lab_pin.sym} 1920 420 0 1 {name=l111 lab=pcore}
+C {devices/lab_pin.sym} 1880 450 0 0 {name=l112 lab=kick}
+C {devices/lab_pin.sym} 1920 480 0 1 {name=l113 lab=gnd}
+C {devices/lab_pin.sym} 1920 450 0 1 {name=l114 lab=gnd}
+T {pulls the core diode from vcc,
+about 15 uA while kick is high} 1860 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 200 0 0 {name=MN_pull
 l=0.45u
 w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.6p ad=0.6p ps=4.6u pd=4.6u
+}
+C {devices/lab_pin.sym} 1920 170 0 1 {name=l115 lab=pout}
+C {devices/lab_pin.sym} 1880 200 0 0 {name=l116 lab=kick}
+C {devices/lab_pin.sym} 1920 230 0 1 {name=l117 lab=gnd}
+C {devices/lab_pin.sym} 1920 200 0 1 {name=l118 lab=gnd}
+T {pulls the output line down from vcc,
+its 1.2 pF slews in 3 ns} 1860 260 0 0 0.2 0.2 {}
+T {power-down} -1300 300 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1300 400 0 0 {name=MH_pcore
+l=0.45u
+w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.6p ad=0.6p ps=4.6u pd=4.6u
+as=0.3p ad=0.3p ps=2.6u pd=2.6u
 }
-C {devices/lab_pin.sym} 2570 -430 0 1 {name=l208 lab=vcc}
-C {devices/lab_pin.sym} 2530 -400 0 0 {name=l209 lab=enb}
-C {devices/lab_pin.sym} 2570 -370 0 1 {name=l210 lab=on}
-C {devices/lab_pin.sym} 2570 -400 0 1 {name=l211 lab=vcc}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2550 -250 0 0 {name=MI2N
+C {devices/lab_pin.sym} -1280 370 0 1 {name=l119 lab=vcc}
+C {devices/lab_pin.sym} -1320 400 0 0 {name=l120 lab=on}
+C {devices/lab_pin.sym} -1280 430 0 1 {name=l121 lab=pcore}
+C {devices/lab_pin.sym} -1280 400 0 1 {name=l122 lab=vcc}
+T {holds pcore at vcc} -1340 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1000 400 0 0 {name=MH_p3
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.3p ad=0.3p ps=2.6u pd=2.6u
+}
+C {devices/lab_pin.sym} -980 370 0 1 {name=l123 lab=vcc}
+C {devices/lab_pin.sym} -1020 400 0 0 {name=l124 lab=on}
+C {devices/lab_pin.sym} -980 430 0 1 {name=l125 lab=p3}
+C {devices/lab_pin.sym} -980 400 0 1 {name=l126 lab=vcc}
+T {holds p3 at vcc} -1040 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -700 400 0 0 {name=MH_pout
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.3p ad=0.3p ps=2.6u pd=2.6u
+}
+C {devices/lab_pin.sym} -680 370 0 1 {name=l127 lab=vcc}
+C {devices/lab_pin.sym} -720 400 0 0 {name=l128 lab=on}
+C {devices/lab_pin.sym} -680 430 0 1 {name=l129 lab=pout}
+C {devices/lab_pin.sym} -680 400 0 1 {name=l130 lab=vcc}
+T {holds pout at vcc} -740 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1300 700 0 0 {name=MH_sense
 l=0.45u
 w=1u
 ng=1
@@ -365,7 +488,205 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 }
-C {devices/lab_pin.sym} 2570 -280 0 1 {name=l212 lab=on}
-C {devices/lab_pin.sym} 2530 -250 0 0 {name=l213 lab=enb}
-C {devices/lab_pin.sym} 2570 -220 0 1 {name=l214 lab=gnd}
-C {devices/lab_pin.sym} 2570 -250 0 1 {name=l215 lab=gnd}
+C {devices/lab_pin.sym} -1280 670 0 1 {name=l131 lab=sense}
+C {devices/lab_pin.sym} -1320 700 0 0 {name=l132 lab=enb}
+C {devices/lab_pin.sym} -1280 730 0 1 {name=l133 lab=gnd}
+C {devices/lab_pin.sym} -1280 700 0 1 {name=l134 lab=gnd}
+T {holds sense at gnd} -1340 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1000 700 0 0 {name=MH_nref
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.3p ad=0.3p ps=2.6u pd=2.6u
+}
+C {devices/lab_pin.sym} -980 670 0 1 {name=l135 lab=nref}
+C {devices/lab_pin.sym} -1020 700 0 0 {name=l136 lab=enb}
+C {devices/lab_pin.sym} -980 730 0 1 {name=l137 lab=gnd}
+C {devices/lab_pin.sym} -980 700 0 1 {name=l138 lab=gnd}
+T {holds nref at gnd} -1040 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -700 700 0 0 {name=MH_ibuf
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.3p ad=0.3p ps=2.6u pd=2.6u
+}
+C {devices/lab_pin.sym} -680 670 0 1 {name=l139 lab=ibuf}
+C {devices/lab_pin.sym} -720 700 0 0 {name=l140 lab=enb}
+C {devices/lab_pin.sym} -680 730 0 1 {name=l141 lab=gnd}
+C {devices/lab_pin.sym} -680 700 0 1 {name=l142 lab=gnd}
+T {holds ibuf at gnd} -740 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 700 0 0 {name=MH_idbl
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.3p ad=0.3p ps=2.6u pd=2.6u
+}
+C {devices/lab_pin.sym} -380 670 0 1 {name=l143 lab=idbl}
+C {devices/lab_pin.sym} -420 700 0 0 {name=l144 lab=enb}
+C {devices/lab_pin.sym} -380 730 0 1 {name=l145 lab=gnd}
+C {devices/lab_pin.sym} -380 700 0 1 {name=l146 lab=gnd}
+T {holds idbl at gnd} -440 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -100 700 0 0 {name=MH_iquad
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.3p ad=0.3p ps=2.6u pd=2.6u
+}
+C {devices/lab_pin.sym} -80 670 0 1 {name=l147 lab=iquad}
+C {devices/lab_pin.sym} -120 700 0 0 {name=l148 lab=enb}
+C {devices/lab_pin.sym} -80 730 0 1 {name=l149 lab=gnd}
+C {devices/lab_pin.sym} -80 700 0 1 {name=l150 lab=gnd}
+T {holds iquad at gnd} -140 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 700 0 0 {name=MH_iout
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.3p ad=0.3p ps=2.6u pd=2.6u
+}
+C {devices/lab_pin.sym} 220 670 0 1 {name=l151 lab=iout}
+C {devices/lab_pin.sym} 180 700 0 0 {name=l152 lab=enb}
+C {devices/lab_pin.sym} 220 730 0 1 {name=l153 lab=gnd}
+C {devices/lab_pin.sym} 220 700 0 1 {name=l154 lab=gnd}
+T {holds iout at gnd} 160 760 0 0 0.2 0.2 {}
+T {enable buffer} 2300 -480 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -400 0 0 {name=MI1P
+l=2u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.09p ad=0.09p ps=1.2u pd=1.2u
+}
+C {devices/lab_pin.sym} 2320 -430 0 1 {name=l155 lab=vcc}
+C {devices/lab_pin.sym} 2280 -400 0 0 {name=l156 lab=en}
+C {devices/lab_pin.sym} 2320 -370 0 1 {name=l157 lab=enb0}
+C {devices/lab_pin.sym} 2320 -400 0 1 {name=l158 lab=vcc}
+T {long and narrow, under 30 nA
+at 0.3 and 0.7 vcc, fast_hot} 2260 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -150 0 0 {name=MI1N
+l=3u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.09p ad=0.09p ps=1.2u pd=1.2u
+}
+C {devices/lab_pin.sym} 2320 -180 0 1 {name=l159 lab=enb0}
+C {devices/lab_pin.sym} 2280 -150 0 0 {name=l160 lab=en}
+C {devices/lab_pin.sym} 2320 -120 0 1 {name=l161 lab=gnd}
+C {devices/lab_pin.sym} 2320 -150 0 1 {name=l162 lab=gnd}
+T {} 2260 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -400 0 0 {name=MI2P
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.6p ad=0.6p ps=4.6u pd=4.6u
+}
+C {devices/lab_pin.sym} 2620 -430 0 1 {name=l163 lab=vcc}
+C {devices/lab_pin.sym} 2580 -400 0 0 {name=l164 lab=enb0}
+C {devices/lab_pin.sym} 2620 -370 0 1 {name=l165 lab=ena}
+C {devices/lab_pin.sym} 2620 -400 0 1 {name=l166 lab=vcc}
+T {small, loads enb0 lightly} 2560 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -150 0 0 {name=MI2N
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.3p ad=0.3p ps=2.6u pd=2.6u
+}
+C {devices/lab_pin.sym} 2620 -180 0 1 {name=l167 lab=ena}
+C {devices/lab_pin.sym} 2580 -150 0 0 {name=l168 lab=enb0}
+C {devices/lab_pin.sym} 2620 -120 0 1 {name=l169 lab=gnd}
+C {devices/lab_pin.sym} 2620 -150 0 1 {name=l170 lab=gnd}
+T {} 2560 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 -400 0 0 {name=MI3P
+l=0.45u
+w=10u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3p ad=3p ps=20.6u pd=20.6u
+}
+C {devices/lab_pin.sym} 2920 -430 0 1 {name=l171 lab=vcc}
+C {devices/lab_pin.sym} 2880 -400 0 0 {name=l172 lab=ena}
+C {devices/lab_pin.sym} 2920 -370 0 1 {name=l173 lab=enb}
+C {devices/lab_pin.sym} 2920 -400 0 1 {name=l174 lab=vcc}
+T {drives the switch gates on enb} 2860 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 -150 0 0 {name=MI3N
+l=0.45u
+w=5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.5p ad=1.5p ps=10.6u pd=10.6u
+}
+C {devices/lab_pin.sym} 2920 -180 0 1 {name=l175 lab=enb}
+C {devices/lab_pin.sym} 2880 -150 0 0 {name=l176 lab=ena}
+C {devices/lab_pin.sym} 2920 -120 0 1 {name=l177 lab=gnd}
+C {devices/lab_pin.sym} 2920 -150 0 1 {name=l178 lab=gnd}
+T {} 2860 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -400 0 0 {name=MI4P
+l=0.45u
+w=40u
+ng=4
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=9p ad=6p ps=61.8u pd=41.2u
+}
+C {devices/lab_pin.sym} 3220 -430 0 1 {name=l179 lab=vcc}
+C {devices/lab_pin.sym} 3180 -400 0 0 {name=l180 lab=enb}
+C {devices/lab_pin.sym} 3220 -370 0 1 {name=l181 lab=on}
+C {devices/lab_pin.sym} 3220 -400 0 1 {name=l182 lab=vcc}
+T {drives on, 1 pF in under 2 ns} 3160 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 -150 0 0 {name=MI4N
+l=0.45u
+w=20u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=6p ad=3p ps=41.2u pd=20.6u
+}
+C {devices/lab_pin.sym} 3220 -180 0 1 {name=l183 lab=on}
+C {devices/lab_pin.sym} 3180 -150 0 0 {name=l184 lab=enb}
+C {devices/lab_pin.sym} 3220 -120 0 1 {name=l185 lab=gnd}
+C {devices/lab_pin.sym} 3220 -150 0 1 {name=l186 lab=gnd}
+T {} 3160 -90 0 0 0.2 0.2 {}
