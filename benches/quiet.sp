@@ -16,6 +16,10 @@
 .param t3    = {first+2*gap}
 .param t4    = {first+3*gap}
 
+* The core kick is held off in the first run and the RF kicks in the
+* second, by alterparam.
+.param ikc   = 0
+
 *------------------------------------------------------------ supply
 vsup    vsup 0     {vdd}
 rsup    vsup vcc   0.1
@@ -50,6 +54,10 @@ vmcol   kcol     xdut.col 0
 ikout   kout     outp     pwl(0 0 {t4} 0 {t4+edge} {ik} {t4+edge+top} {ik} {t4+2*edge+top} 0)
 vmout   outn     kout     0
 
+* A small charge into the core's base line, read from Q1's collector current.
+ikcore  0        kcore    pwl(0 0 {first} 0 {first+edge} {ikc} {first+edge+top} {ikc} {first+2*edge+top} 0)
+vmcore  kcore    xdut.xbias.vb 0
+
 .options method=gear reltol=1e-4
 
 .control
@@ -71,5 +79,17 @@ let kick_out  = i(vmout)
 set wr_singlescale
 set wr_vecnames
 wrdata quiet.dat out quad_cm quad_diff col kick_cm kick_diff kick_col kick_out
+
+*------------------------------------------------------------ core kick
+* The core settles over nanoseconds, so its kick gets a longer run of its
+* own at a coarser step.
+alterparam ik  = 0
+alterparam ikc = 20u
+reset
+save @q.xdut.xbias.xq1.qnpn13g2[ic] i(vmcore)
+tran 5p 30.5n 0 5p
+let core      = @q.xdut.xbias.xq1.qnpn13g2[ic]
+let kick_core = i(vmcore)
+wrdata quiet_core.dat core kick_core
 .endc
 .end

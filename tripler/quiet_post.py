@@ -13,6 +13,7 @@ from tripler import spectrum
 from tripler.chain_post import PostError, read_table, report
 
 DATA_NAME  = "quiet.dat"
+CORE_NAME  = "quiet_core.dat"
 KICK_MIN_V = 10e-3
 SPACING_S  = 1e-12
 MARK_SHARE = 1e-3
@@ -37,12 +38,23 @@ KICKS = (
 
 REQUIRED = ("time",) + tuple(name for kick in KICKS for name in kick[:2])
 
+# The core kick has a run of its own. Its late window ends with the run,
+# which must last CORE_SPAN_S past the kick, where a core that settles with
+# a 5 ns time constant has fallen by some 50 dB.
+CORE_REQUIRED   = ("time", "core", "kick_core")
+CORE_SPAN_S     = 29e-9
+CORE_KICK_MIN_A = 1e-6
+
+# Q1's collector current is floored at 1 nA, far above ngspice's default
+# abstol, so a 10 uA kick reads at most 80 dB.
+RESOLUTION_A = 1e-9
+
 
 # ---------------------------------------------------------------- input
 
-def read_quiet(path):
-    """Columns of the quiet bench's wrdata file, with time rising."""
-    columns = read_table(path, REQUIRED)
+def read_quiet(path, required=REQUIRED):
+    """Columns of one of the quiet bench's wrdata files, with time rising."""
+    columns = read_table(path, required)
     time = columns["time"]
     falls = np.flatnonzero(np.diff(time) <= 0)
     if falls.size:
@@ -112,7 +124,7 @@ def swing(time, value, start, stop):
         raise PostError(str(error)) from None
 
 
-def decay(time, value, kick_end, next_start):
+def decay(time, value, kick_end, next_start, resolution=RESOLUTION_V):
     """Early swing, late swing and their ratio in dB.
 
     The early window starts at the end of the kick and the late window of
@@ -120,7 +132,26 @@ def decay(time, value, kick_end, next_start):
     """
     early = swing(time, value, kick_end, kick_end + WINDOW_S)
     late = swing(time, value, next_start - WINDOW_S, next_start)
-    return early, late, 20 * math.log10(early / max(late, RESOLUTION_V))
+    return early, late, 20 * math.log10(early / max(late, resolution))
+
+
+def core_decay(folder):
+    """Early swing of Q1's collector current and its decay in dB."""
+    path = Path(folder) / CORE_NAME
+    columns = read_quiet(path, CORE_REQUIRED)
+    time = columns["time"]
+
+    _, end = kick_span(time, columns["kick_core"], "kick_core")
+    stop = end + CORE_SPAN_S
+    if time[-1] < stop - SPACING_S:
+        raise PostError(f"core run ends at {time[-1] * 1e9:.4f} ns, before its "
+                        f"late window ends at {stop * 1e9:.4f} ns")
+
+    early, _, decay_db = decay(time, columns["core"], end, stop, RESOLUTION_A)
+    if early < CORE_KICK_MIN_A:
+        raise PostError(f"kick_core moved core by {early * 1e6:.4f} uA, "
+                        f"under {CORE_KICK_MIN_A * 1e6:.0f} uA")
+    return early, decay_db
 
 
 def post(folder):
@@ -139,9 +170,14 @@ def post(folder):
         kicks[suffix] = early
         figures[suffix] = decay_db
 
+    core_early, core_db = core_decay(folder)
+
     lines = [f"kick_{suffix}_mv = {kicks[suffix] * 1e3:.3f}" for _, _, suffix in KICKS]
+    lines.append(f"kick_core_ua = {core_early * 1e6:.3f}")
     lines += [f"decay_{suffix}_db = {figures[suffix]:.3f}" for _, _, suffix in KICKS]
+    lines.append(f"decay_core_db = {core_db:.3f}")
     lines += [f"decay_db = {figures[suffix]:.3f}" for _, _, suffix in KICKS]
+    lines.append(f"decay_db = {core_db:.3f}")
     return lines
 
 
