@@ -22,7 +22,7 @@ xl_iout   n_iout   n_iout   0 0 sg13_lv_nmos w=12u l=0.5u ng=4 as=2.7p ad=1.8p p
 xl_idbl   n_idbl   n_idbl   0 0 npn13G2 Nx=1
 
 *------------------------------------------------------------ on-state guess
-.nodeset v(xbias.vb)=0.78 v(xbias.pcore)={vdd-0.8} v(xbias.pout)={vdd-0.9}
+.nodeset v(xbias.vb)=0.8 v(xbias.pcore)={vdd-0.85} v(xbias.pout)={vdd-1.0} v(xbias.nref)=0.75
 .nodeset v(ibuf)=0.6 v(iquad)=0.6 v(iout)=0.6 v(idbl)=0.8
 
 .options method=gear reltol=1e-4

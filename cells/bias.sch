@@ -17,37 +17,37 @@ C {devices/iopin.sym} -1400 -470 0 0 {name=p8 lab=on}
 T {PTAT core} -1300 -480 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -400 0 0 {name=MP1
 l=1.1u
-w=1.35u
+w=1.55u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.405p ad=0.405p ps=3.3u pd=3.3u
+as=0.465p ad=0.465p ps=3.7u pd=3.7u
 }
 C {devices/lab_pin.sym} -180 -430 0 1 {name=l1 lab=vcc}
 C {devices/lab_pin.sym} -220 -400 0 0 {name=l2 lab=pcore}
 C {devices/lab_pin.sym} -180 -370 0 1 {name=l3 lab=pcore}
 C {devices/lab_pin.sym} -180 -400 0 1 {name=l4 lab=vcc}
-T {core diode, 15 uA at about 12 uA per square,
+T {core diode, 17 uA at about 12 uA per square,
 strong inversion keeps Q2 out of saturation
 and the copy to MP3 within 1 percent,
 worst 1.0 V} -240 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MP3
 l=1.1u
-w=5.4u
-ng=4
+w=7.75u
+ng=5
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.215p ad=0.81p ps=9.9u pd=6.6u
+as=1.395p ad=1.395p ps=11.1u pd=11.1u
 }
 C {devices/lab_pin.sym} 220 -430 0 1 {name=l5 lab=vcc}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l6 lab=pcore}
 C {devices/lab_pin.sym} 220 -370 0 1 {name=l7 lab=p3}
 C {devices/lab_pin.sym} 220 -400 0 1 {name=l8 lab=vcc}
-T {four units of MP1, about 53 uA into the NMOS copy,
+T {five units of MP1, about 66 uA into the NMOS copy,
 worst 1.0 V (p3 is held at vcc when off)} 160 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -400 0 0 {name=MS3
 l=0.45u
@@ -152,7 +152,7 @@ T {Q1: unit emitter, diode,
 fed from the output line by MP2} 160 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -1000 140 0 0 {name=R1
 w=2u
-l=62.3u
+l=55u
 model=rppd
 body=gnd
 spiceprefix=X
@@ -161,7 +161,7 @@ m=1
 }
 C {devices/lab_pin.sym} -1000 110 0 1 {name=l49 lab=e2}
 C {devices/lab_pin.sym} -1000 170 0 1 {name=l50 lab=gnd}
-T {R1: about 7.6 kohm, length trimmed
+T {R1: about 6.7 kohm, length trimmed
 for 200 uA on ibuf at tt} -960 120 0 0 0.2 0.2 {}
 T {NMOS copy} 500 -200 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=MN_ref
@@ -194,7 +194,7 @@ C {devices/lab_pin.sym} 820 -130 0 1 {name=l55 lab=ncopy}
 C {devices/lab_pin.sym} 780 -100 0 0 {name=l56 lab=nref}
 C {devices/lab_pin.sym} 820 -70 0 1 {name=l57 lab=gnd}
 C {devices/lab_pin.sym} 820 -100 0 1 {name=l58 lab=gnd}
-T {1.5 times MN_ref, 80 uA into MP_ref,
+T {1.5 times MN_ref, 100 uA into MP_ref,
 worst 1.1 V behind MS_copy} 760 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 150 0 0 {name=MS_copy
 l=0.45u
@@ -214,30 +214,30 @@ T {run switch, keeps vcc off MN_copy
 when powered down} 760 210 0 0 0.2 0.2 {}
 T {output mirror} 1000 -480 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -400 0 0 {name=MP_ref
-l=0.8u
-w=26.8u
-ng=4
+l=0.7u
+w=29.5u
+ng=5
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.03p ad=4.02p ps=42u pd=28u
+as=5.31p ad=5.31p ps=37.2u pd=37.2u
 }
 C {devices/lab_pin.sym} 1020 -430 0 1 {name=l63 lab=vcc}
 C {devices/lab_pin.sym} 980 -400 0 0 {name=l64 lab=pout}
 C {devices/lab_pin.sym} 1020 -370 0 1 {name=l65 lab=pout}
 C {devices/lab_pin.sym} 1020 -400 0 1 {name=l66 lab=vcc}
-T {reference diode, 4 units of 20 uA,
-L = 0.8u against the kit's length spread} 960 -340 0 0 0.2 0.2 {}
+T {reference diode, 5 units of 20 uA,
+L = 0.7u against the kit's length spread} 960 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -400 0 0 {name=MP2
-l=0.8u
-w=53.6u
+l=0.7u
+w=47.2u
 ng=8
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.05p ad=8.04p ps=70u pd=56u
+as=8.85p ad=7.08p ps=62u pd=49.6u
 }
 C {devices/lab_pin.sym} 1320 -430 0 1 {name=l67 lab=vcc}
 C {devices/lab_pin.sym} 1280 -400 0 0 {name=l68 lab=pout}
@@ -245,14 +245,14 @@ C {devices/lab_pin.sym} 1320 -370 0 1 {name=l69 lab=vb}
 C {devices/lab_pin.sym} 1320 -400 0 1 {name=l70 lab=vcc}
 T {8 units, 160 uA into Q1} 1260 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -400 0 0 {name=MP_ibuf
-l=0.8u
-w=67u
+l=0.7u
+w=59u
 ng=10
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=12.06p ad=10.05p ps=84u pd=70u
+as=10.62p ad=8.85p ps=74.4u pd=62u
 }
 C {devices/lab_pin.sym} 1620 -430 0 1 {name=l71 lab=vcc}
 C {devices/lab_pin.sym} 1580 -400 0 0 {name=l72 lab=pout}
@@ -260,14 +260,14 @@ C {devices/lab_pin.sym} 1620 -370 0 1 {name=l73 lab=ibuf}
 C {devices/lab_pin.sym} 1620 -400 0 1 {name=l74 lab=vcc}
 T {10 units, 200 uA} 1560 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -400 0 0 {name=MP_idbl
-l=0.8u
-w=33.5u
+l=0.7u
+w=29.5u
 ng=5
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.03p ad=6.03p ps=42u pd=42u
+as=5.31p ad=5.31p ps=37.2u pd=37.2u
 }
 C {devices/lab_pin.sym} 1920 -430 0 1 {name=l75 lab=vcc}
 C {devices/lab_pin.sym} 1880 -400 0 0 {name=l76 lab=pout}
@@ -275,14 +275,14 @@ C {devices/lab_pin.sym} 1920 -370 0 1 {name=l77 lab=idbl}
 C {devices/lab_pin.sym} 1920 -400 0 1 {name=l78 lab=vcc}
 T {5 units, 100 uA} 1860 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -400 0 0 {name=MP_iquad
-l=0.8u
-w=67u
+l=0.7u
+w=59u
 ng=10
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=12.06p ad=10.05p ps=84u pd=70u
+as=10.62p ad=8.85p ps=74.4u pd=62u
 }
 C {devices/lab_pin.sym} 2220 -430 0 1 {name=l79 lab=vcc}
 C {devices/lab_pin.sym} 2180 -400 0 0 {name=l80 lab=pout}
@@ -290,14 +290,14 @@ C {devices/lab_pin.sym} 2220 -370 0 1 {name=l81 lab=iquad}
 C {devices/lab_pin.sym} 2220 -400 0 1 {name=l82 lab=vcc}
 T {10 units, 200 uA} 2160 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -400 0 0 {name=MP_iout
-l=0.8u
-w=134u
+l=0.7u
+w=118u
 ng=20
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=22.11p ad=20.1p ps=154u pd=140u
+as=19.47p ad=17.7p ps=136.4u pd=124u
 }
 C {devices/lab_pin.sym} 2520 -430 0 1 {name=l83 lab=vcc}
 C {devices/lab_pin.sym} 2480 -400 0 0 {name=l84 lab=pout}
@@ -306,14 +306,14 @@ C {devices/lab_pin.sym} 2520 -400 0 1 {name=l86 lab=vcc}
 T {20 units, 400 uA} 2460 -340 0 0 0.2 0.2 {}
 T {start-up} 1000 100 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 200 0 0 {name=MP_sense
-l=0.8u
-w=6.7u
+l=0.7u
+w=5.9u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.01p ad=2.01p ps=14u pd=14u
+as=1.77p ad=1.77p ps=12.4u pd=12.4u
 }
 C {devices/lab_pin.sym} 1020 170 0 1 {name=l87 lab=vcc}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l88 lab=pout}
