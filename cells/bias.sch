@@ -138,7 +138,7 @@ C {devices/lab_pin.sym} -340 -100 0 0 {name=l42 lab=vb}
 C {devices/lab_pin.sym} -300 -70 0 1 {name=l43 lab=e2}
 C {devices/lab_pin.sym} -300 -100 0 1 {name=l44 lab=gnd}
 T {Q2A to Q2H: eight unit emitters against Q1 (1:8), and Q1 carries
-about 11 times their current, so VT ln 85 = 115 mV across R1 at tt} -1300 -20 0 0 0.2 0.2 {}
+about 9.5 times their current, so VT ln 76 = 112 mV across R1 at tt} -1300 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 200 -100 0 0 {name=Q1
 model=npn13G2
 spiceprefix=X
