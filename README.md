@@ -35,8 +35,27 @@ The top cell's ports are listed below.
 |---|---|---|
 | inp, inn | in | 8.5 to 9.5 GHz input, 50 ohm to vcc on chip, AC-coupled |
 | outp, outn | out | 25.5 to 28.5 GHz output into 100 ohm differential |
+| en | in | CMOS enable referred to vcc and gnd: at least 0.7 vcc runs the block, at most 0.3 vcc powers it down |
 | vcc | supply | 1.5 V +/- 5 percent |
 | gnd | supply | ground |
+
+The block has two modes, set by en. The figures below come from runs of
+commit fe760d0 with the doubler and quad extracted (chain at tt and 9 GHz,
+`signoff sim signoff/tripler.toml chain --corner tt`; pd at tt, slow_cold
+and fast_hot, `signoff sim signoff/tripler.toml pd`).
+
+| Mode | en | Supply | Rows that hold |
+|---|---|---|---|
+| run | high | 47.5 mW at tt, 9 GHz (45.8 to 49.0 mW over 20 mismatch samples) | every row of the specification and of the project |
+| power-down | low | 0.86 uA at tt, 0.94 uA at slow_cold, 5.78 uA at fast_hot | pd_current (at most 10 uA); wake (at most 5 % from 20 ns after en rises) |
+
+With en low the bias block holds its PTAT core off (its PMOS gates pulled
+to vcc, the start-up disabled) and pulls every block mirror's gate to gnd,
+and sg13_hv switches open the quad's and the output buffer's base strings.
+The 50 ohm input terminations stay, so the source sees the same load in
+both modes. The inverters that buffer en are sg13_hv, and the first one is
+long and narrow, so that en held at 0.3 or 0.7 vcc draws little crossover
+current.
 
 The blocks are listed below. Leaf cells are xschem schematics, the top
 level and the passive models are hand-written SPICE, and the doubler and
@@ -250,8 +269,9 @@ the project and rebuilt there.
 | secondary_in_phase | the secondary's second half wound the other way, so both emitter pairs are driven in phase | spec:main_tt in signoff/tripler.toml |
 | slow_doubler_bias | the doubler's base feeds ten times too long, in the schematic and the layout alike | spec:startup in signoff/tripler.toml (the pair's idle current, input absent) |
 | quad_collector_swap | one quad collector drawn onto the wrong output rail in layout/core.tcl | lvs in signoff/quad.toml |
-| trap_coil_short | the trap coil entered as 0.4 nH in place of 0.5 nH in spice/tripler.sp | spec:flatness in signoff/tripler.toml at every corner, 4.21 to 4.48 dB (the model reads the coil from spice/) |
+| trap_coil_short | both trap coils entered as 0.3 nH in place of 0.4 nH in spice/tripler.sp | not caught since the quad tank was widened, listed in signoff/pending (doc/notes/model-fault-trap.md) |
 | no_startup_device | the bias block's start-up device left out | not caught, listed in signoff/pending (doc/notes/startup-without-kick.md) |
+| outbuf_string_always_on | the output buffer's base string left without its power-down switch | spec:pd_current in signoff/tripler.toml |
 
 The tripler has no logic that acts during a run: it has no control input
 and no digital state. There is therefore no logic bench, no reset test in
