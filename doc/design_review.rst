@@ -372,3 +372,90 @@ table.
        at every corner (4.21 to 4.48 dB in the CI run of commit fd25509);
        the imbalance record doc/records/imbalance.csv, model and chain side
        by side.
+
+7 Findings on the margins of the drawn core and the power-down mode
+===================================================================
+
+The drawn core was run at further corners and over more mismatch samples,
+and the plan for the power-down pin was read against its CI share. The
+findings, their fixes and their cover are listed in the following table.
+Figures before the fix come from runs of commit 68aa286, and figures after
+it from runs of commit fe760d0, with the doubler and quad extracted and the
+other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - ss, 1.425 V, 85 C with wcs passives had no run. There the chain
+       gave CG -4.86 dB and HRR2 33.9 dBc at 9.5 GHz, the worst CG of any
+       case (``signoff sim signoff/crossings.toml chain --corner
+       slow_hot_low``).
+     - serious
+     - The corner slow_hot_low is in signoff/crossings.toml and in
+       ``make crossings``.
+     - rows of signoff/crossings.toml at slow_hot_low.
+   * - 24
+     - Over 60 mismatch samples at tt and 9.5 GHz the supply power ran
+       from 34.8 to 58.9 mW. The bias outputs spread by about 15 percent:
+       a bipolar copy of the unit Q1 fed the output line (9.8 percent) and
+       the PTAT core added 6.9 percent (doc/notes/bias-output-matching.md).
+     - serious
+     - The output line is fed from the core's PMOS through a long-channel
+       NMOS copy, and Q1 runs at about 9.5 times the current density of
+       the Q2 bank, so delta-VBE is 112 mV. Power over 20 samples at tt and
+       9 GHz is 45.8 to 49.0 mW.
+     - row power_mismatch.
+   * - 25
+     - The quad's tank and trap capacitors put their bottom plates on
+       outn (13 fF against 6 fF), and HRR2 was 36.2 dBc at slow_cold and
+       33.9 dBc at slow_hot_low on the extracted core.
+     - serious
+     - The tank and trap capacitors are split into halves with opposite
+       bottom plates, and the trap is fed by one 0.4 nH coil from each side
+       (doc/notes/quad-load-symmetric.md). Each output carries 6.1 to
+       6.2 fF, and HRR2 is at least 75 dBc at every corner.
+     - row hrr2_balance in both configurations.
+   * - 26
+     - CG spread up to 3.1 dB across the band at one corner, and 0.4 um of
+       tank-capacitor side moved a band edge by 1.5 dB.
+     - serious
+     - The quad tank is widened to a loaded Q near 3, with more of its
+       inductance from the trap coils. The worst CG over every corner and
+       crossing is -3.0 dB.
+     - row cg_margin in both configurations.
+   * - 27
+     - With PYTHON_EXE unset, ``make layout`` stopped inside Magic with
+       "can't read ::env(PYTHON_EXE)".
+     - moderate
+     - The Makefile takes the first Python on its list that imports
+       klayout.db, or stops with one line that names what is missing.
+     - ``env -u PYTHON_EXE make layout`` and the same with no such Python
+       on the list, run once; CI runs without PYTHON_EXE.
+   * - 28
+     - spice/tripler.sp called its wire loads estimates "until the core is
+       drawn", after the core was drawn.
+     - moderate
+     - The comment says that they stand for the top-level routes only.
+     - read in spice/tripler.sp.
+   * - 29
+     - The bias core's stability had no run. The quiet bench kicked only
+       RF nodes, and the start-up figure reads settling, not ringing.
+     - serious
+     - The quiet bench kicks the core's base line and reads the decay from
+       Q1's collector current.
+     - row quiet at every corner; tests/test_quiet_post.py.
+   * - 30
+     - Power-down benches read 200 ns after en falls, with a dwell and the
+       input on, would cost 75 CPU minutes in CI.
+     - moderate
+     - pd reads 100 ns after en falls, the harsher reading because leakage
+       only falls later, at a coarse step once the block is off. wake
+       starts from the powered-down operating point with no dwell.
+     - CI wall time, README section 5.
