@@ -54,9 +54,11 @@ vmcol   kcol     xdut.col 0
 ikout   kout     outp     pwl(0 0 {t4} 0 {t4+edge} {ik} {t4+edge+top} {ik} {t4+2*edge+top} 0)
 vmout   outn     kout     0
 
-* A small charge into the core's base line, read from Q1's collector current.
+* The core kick goes into the output line, which is the mirror gate that
+* feeds Q1 and the loop's slowest node. A kick into vb is taken up by Q1's
+* diode within picoseconds and hardly reaches the loop.
 ikcore  0        kcore    pwl(0 0 {first} 0 {first+edge} {ikc} {first+edge+top} {ikc} {first+2*edge+top} 0)
-vmcore  kcore    xdut.xbias.vb 0
+vmcore  kcore    xdut.xbias.pout 0
 
 .options method=gear reltol=1e-4
 
@@ -84,7 +86,7 @@ wrdata quiet.dat out quad_cm quad_diff col kick_cm kick_diff kick_col kick_out
 * The core settles over nanoseconds, so its kick gets a longer run of its
 * own at a coarser step.
 alterparam ik  = 0
-alterparam ikc = 20u
+alterparam ikc = 1m
 reset
 save @q.xdut.xbias.xq1.qnpn13g2[ic] i(vmcore)
 tran 5p 30.5n 0 5p
