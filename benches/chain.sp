@@ -58,7 +58,6 @@ let vce_o1   = v(outn) - v(xdut.xout.e1)
 let vce_o2   = v(outp) - v(xdut.xout.e2)
 let vce_ob   = v(xdut.xout.vbo) - v(xdut.xout.xb)
 let vce_core = v(xdut.xbias.pcore) - v(xdut.xbias.e2)
-let vce_cref = v(xdut.xbias.pout)
 
 * forward base-collector voltage; diode-connected devices sit at zero
 let vbc_inp  = v(xdut.xin.bp) - v(vcc)
@@ -72,10 +71,9 @@ let vbc_q4   = v(xdut.xquad.bn) - v(xdut.qp)
 let vbc_o1   = v(xdut.xout.bp) - v(outn)
 let vbc_o2   = v(xdut.xout.bn) - v(outp)
 let vbc_core = v(xdut.xbias.vb) - v(xdut.xbias.pcore)
-let vbc_cref = v(xdut.xbias.vb) - v(xdut.xbias.pout)
 set wr_singlescale
 set wr_vecnames
-wrdata chain.dat vout isup vsup fin vce_inp vce_inn vce_dbl vce_rep vce_q1 vce_q2 vce_q3 vce_q4 vce_qb vce_o1 vce_o2 vce_ob vce_core vce_cref
-+ vbc_inp vbc_inn vbc_dbl1 vbc_dbl2 vbc_q1 vbc_q2 vbc_q3 vbc_q4 vbc_o1 vbc_o2 vbc_core vbc_cref
+wrdata chain.dat vout isup vsup fin vce_inp vce_inn vce_dbl vce_rep vce_q1 vce_q2 vce_q3 vce_q4 vce_qb vce_o1 vce_o2 vce_ob vce_core
++ vbc_inp vbc_inn vbc_dbl1 vbc_dbl2 vbc_q1 vbc_q2 vbc_q3 vbc_q4 vbc_o1 vbc_o2 vbc_core
 .endc
 .end
