@@ -14,12 +14,14 @@ emitter pairs of a double-balanced npn13G2 quad in antiphase, while the
 input, through emitter followers, switches the quad at f. Because the quad
 is double-balanced, its tail's DC current no longer leaks to the output at
 f. The doubler and the quad carry separate bias currents, so neither is
-stacked on the other. A series trap at f across the quad's load, tuned
-with the trap coil as the main inductance of the 27 GHz tank, removes the
-lower sideband 2f - f, and a degenerated output buffer drives the load.
+stacked on the other. A series trap at f across the quad's load, fed by
+one 0.4 nH coil from each side so that the load stays symmetric, removes
+the lower sideband 2f - f. Above f the trap coils are the main inductance
+of the 27 GHz tank, whose loaded Q near 3 keeps the gain flat across the
+band. A degenerated output buffer drives the load.
 
 ```
-              ep,en             col,vfeed             s1,ct,s2
+              lop,lon           col,vfeed             s1,ct,s2
  inp,inn --> inbuf --+--> doubler ------> xfmr primary   secondary --> quad ea,ct,eb
                      |                                                   |
                      +---------------------------------> quad lop,lon ---+
@@ -63,12 +65,12 @@ the quad are drawn by one Magic Tcl script.
 
 | Cell | Source | Layout | Contents |
 |---|---|---|---|
-| bias | cells/bias.sch | none | delta-VBE PTAT core (npn13G2, 1:8), sg13_hv mirror, start-up |
+| bias | cells/bias.sch | none | delta-VBE PTAT core (npn13G2, 1:8, Q1 at 9.5 times the Q2 bank's current), PMOS and NMOS copies to an sg13_hv output mirror, start-up, enable buffer and power-down holds |
 | inbuf | cells/inbuf.sch | none | MIM coupling, 50 ohm rppd terminations, emitter followers and sinks |
 | doubler | cells/doubler.sch | layout/core.tcl | push-push pair, replica bias, primary feed and tuning |
-| quad | cells/quad.sch | layout/core.tcl | double-balanced quad, base bias, tank load, trap capacitor, tail |
-| outbuf | cells/outbuf.sch | none | degenerated Nx = 8 pair, split tails (at least 10 mA), load-coil feed |
-| tripler | spice/tripler.sp | none | the blocks, transformer, coils, trap coil, wire loads between blocks |
+| quad | cells/quad.sch | layout/core.tcl | double-balanced quad, switched base bias, tank and trap capacitors split in halves with opposite bottom plates, tail |
+| outbuf | cells/outbuf.sch | none | degenerated Nx = 8 pair, split tails (at least 10 mA), switched base bias, load-coil feed |
+| tripler | spice/tripler.sp | none | the blocks, transformer, coils, trap coils, wire loads between blocks |
 | coil, xfmr | spice/passives.sp | none | lumped coil and centre-tapped transformer (Q = 10) |
 
 ## 2 Results
