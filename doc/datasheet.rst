@@ -166,6 +166,12 @@ The pins of the top cell are listed in the following table.
        pair, each with a 0.5 nH load coil from vfo.
      - 1.15 V at tt, 1.16 V at slow_cold, 1.13 V at fast_hot (input
        absent)
+   * - en
+     - input
+     - CMOS enable referred to vcc and gnd, edges of 100 ps. At least
+       0.7 vcc runs the block, at most 0.3 vcc powers it down to at most
+       10 uA (5.78 uA at fast_hot in the pd run of commit fe760d0).
+     - gates of sg13_hv inverters only
    * - vcc
      - supply
      - 1.5 V +/- 5 percent
@@ -894,6 +900,12 @@ the following table, each carried in the pending list.
        was not kept. The three recorded attempts are in *Forward B-C bias
        in the doubler, the output buffer and the bias core*. A mend needs a
        temperature-flat output tail and a lower-drop reference diode.
+   * - fault trap_coil_short
+     - not caught by flatness
+     - Since the quad tank was widened to a loaded Q near 3, no coil slip
+       tried moves the model's flatness past 4 dB (both trap coils at
+       0.25 nH gave 3.13 dB at fast_hot). See *Model fault first planted
+       too mild*.
    * - fault no_startup_device
      - not caught by startup
      - The bias core starts without its start-up device, by displacement
