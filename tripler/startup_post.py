@@ -83,13 +83,13 @@ def final_start(time, fin, path):
     return end - np.floor(FINAL_S / period * (1 + 1e-12)) * period
 
 
-def settle(columns, refs, path):
-    """Worst settling error in percent, and each current's own."""
+def settle(columns, refs, path, start=SETTLED_S):
+    """Worst settling error in percent from start, and each current's own."""
     check_chain(columns)
     time = columns["time"]
     period = 1.0 / float(columns["fin"][0])
     end = float(time[-1])
-    if end < SETTLED_S + FINAL_S:
+    if end < start + FINAL_S:
         raise PostError(f"{path}: run ends at {end:.3e} s, before the final window")
     last = final_start(time, columns["fin"], path)
 
@@ -102,7 +102,7 @@ def settle(columns, refs, path):
     for name, value in values.items():
         ref = refs[name]
         try:
-            means = period_means(time, value, period, SETTLED_S, end)
+            means = period_means(time, value, period, start, end)
             final = spectrum.average(time, value, last, end)
         except ValueError as error:
             raise PostError(f"{path}: {error}") from None

@@ -8,11 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from tripler import spectrum
-from tripler.chain_post import PostError, check_chain, read_table, report
-from tripler.startup_post import (DEAD_RATIO, FAILED_PCT, FINAL_PCT, FINAL_S, currents,
-                                  driven_references, final_start, period_means,
-                                  stored_references)
+from tripler import startup_post
+from tripler.chain_post import PostError, read_table, report
+from tripler.startup_post import driven_references, stored_references
 
 ON_RUN     = "wake_on.dat"
 OFF_RUN    = "wake_off.dat"
@@ -31,38 +29,8 @@ def edge_time(columns, path):
 
 
 def settle(columns, refs, path):
-    """Worst settling error in percent from SETTLED_S after the edge, and
-    each current's own. A current whose mean over the last FINAL_S is off
-    its reference by more than FINAL_PCT, or below DEAD_RATIO of it, makes
-    the run read FAILED_PCT."""
-    check_chain(columns)
-    time = columns["time"]
-    period = 1.0 / float(columns["fin"][0])
-    end = float(time[-1])
-    start = edge_time(columns, path) + SETTLED_S
-    if end < start + FINAL_S:
-        raise PostError(f"{path}: run ends at {end:.3e} s, before the final window")
-    last = final_start(time, columns["fin"], path)
-
-    values = currents(columns, path)
-    if sorted(values) != sorted(refs):
-        raise PostError(f"{path}: currents {sorted(values)} and references {sorted(refs)} differ")
-
-    errors = {}
-    failed = False
-    for name, value in values.items():
-        ref = refs[name]
-        try:
-            means = period_means(time, value, period, start, end)
-            final = spectrum.average(time, value, last, end)
-        except ValueError as error:
-            raise PostError(f"{path}: {error}") from None
-        errors[name] = float(np.max(np.abs(means - ref)) / ref * 100)
-        if abs(final - ref) / ref * 100 > FINAL_PCT or final < DEAD_RATIO * ref:
-            failed = True
-
-    worst = FAILED_PCT if failed else max(errors.values())
-    return worst, errors
+    """Worst settling error in percent from SETTLED_S after the edge."""
+    return startup_post.settle(columns, refs, path, edge_time(columns, path) + SETTLED_S)
 
 
 # ---------------------------------------------------------------- figures
