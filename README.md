@@ -75,6 +75,35 @@ the quad are drawn by one Magic Tcl script.
 
 ## 2 Results
 
+### 2.0 This revision
+
+The margins of the drawn core were restored and the power-down pin added.
+The table below gives the figures of this revision that were run, with the
+run that made each. Every chain figure is from the doubler and quad
+extracted, with the bias, input buffer and output buffer as schematics.
+The fuller tables after it come from the earlier sign-off run of commit
+fd25509 and predate these changes.
+
+| Figure | Limit | Result | Run |
+|---|---|---|---|
+| CG, tt, 8.5 / 9.0 / 9.5 GHz (dB) | at least -6, and -4.5 (cg_margin) | -0.22 / 0.98 / 1.11 | `signoff sim signoff/tripler.toml chain --corner tt`, commit fe760d0 |
+| HRR1 / HRR2, tt, worst of the band (dBc) | at least 30 / 25, and 40 (hrr2_balance) | 39.2 / 85.7 | same run |
+| Supply power, tt, 9 GHz (mW) | at most 50 | 47.49 | same run |
+| Supply power over 20 mismatch samples, tt, 9 GHz (mW) | at most 50 (power_mismatch) | 45.76 to 49.05 | `signoff sim signoff/tripler.toml chain --corner tt --samples 20 --at fin=9e9`, commit 4ff4ede |
+| HRR1 over the same samples, worst (dBc) | at least 26 | 42.3 | same run |
+| Supply current with en low, tt / slow_cold / fast_hot (uA) | at most 10 (pd_current) | 0.86 / 0.94 / 5.78 | `signoff sim signoff/tripler.toml pd`, commit fe760d0 |
+| Bias-current error from 20 ns after en rises, tt / slow_cold / fast_hot (%) | at most 5 (wake) | 100 / 100 / 12.1, unmet | `signoff sim signoff/tripler.toml wake`, commit 337ee5e |
+| CG at slow_hot_low, worst (dB) | at least -4.5 (cg_margin) | -5.39 at 9.5 GHz, unmet | `signoff run signoff/crossings.toml` in a CI run of commit 337ee5e |
+| HRR2 at every corner and crossing, worst (dBc) | at least 40 (hrr2_balance) | 75.2 (slow_hot_low) | chain runs of the symmetric quad load with the earlier bias block, commit b0bcc2b |
+
+Two project rows are unmet and stand in signoff/pending. The wake row
+misses because the doubler's replica and pair come up about 40 ns after
+en rises (doc/notes/wake-doubler.md), and cg_margin misses at the slow and
+hot crossing because the matched bias block's current no longer rises with
+temperature at the slow corner (doc/notes/bias-flat-at-slow-hot.md). The
+planted fault trap_coil_short is no longer caught by the model's flatness
+row since the quad tank was widened (doc/notes/model-fault-trap.md).
+
 The figures below come from `signoff run signoff/tripler.toml` in the CI
 run (.ci/run on a clean clone) of commit fd25509, which the CI run of
 commit 9914301 repeated with every figure equal. Its chain, start-up and
