@@ -288,6 +288,13 @@ plan's budgets are listed below.
 | one model run (one corner: 15 block runs, the small-signal and noise runs, 3 chain runs), wall | 4.6 min (275 s) | 10 min |
 | whole CI run of a clean clone of 9914301, wall on 8 cores | 19.0 min (1139 s) | 30 min |
 
+The pd and wake benches, the core kick of the quiet bench, the mismatch
+row power_mismatch and the slow and hot crossing were added after the
+wall time above was measured. A clean-clone CI run of commit 3a0533f
+took 10 minutes to reach signoff/tripler.toml and was still inside it
+after a further 19 minutes, so the whole run was not timed against the
+30 minute aim and is likely over it.
+
 The startup run was timed again with both drawn cells extracted, and it
 takes 127 s of CPU against the plan's 90 s. The startup and model times
 were measured while a three-core record run shared the machine.
