@@ -291,9 +291,10 @@ plan's budgets are listed below.
 The pd and wake benches, the core kick of the quiet bench, the mismatch
 row power_mismatch and the slow and hot crossing were added after the
 wall time above was measured. A clean-clone CI run of commit 3a0533f
-took 10 minutes to reach signoff/tripler.toml and was still inside it
-after a further 19 minutes, so the whole run was not timed against the
-30 minute aim and is likely over it.
+took 73.5 minutes (4409 s) on 8 cores, well over the 30 minute aim. The
+planted faults took 2562 s of it and the rows of signoff/tripler.toml
+1395 s. That run failed only on the fault secondary_in_phase, which
+main_tt no longer caught and which is now aimed at spec:cg.
 
 The startup run was timed again with both drawn cells extracted, and it
 takes 127 s of CPU against the plan's 90 s. The startup and model times
@@ -304,7 +305,7 @@ the project and rebuilt there.
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| secondary_in_phase | the secondary's second half wound the other way, so both emitter pairs are driven in phase | spec:main_tt in signoff/tripler.toml |
+| secondary_in_phase | the secondary's second half wound the other way, so both emitter pairs are driven in phase | spec:cg in signoff/tripler.toml (CG -68.5 dB at tt, 9 GHz); main_tt no longer sees it, because the symmetric quad load cancels every tone alike (lead_db 13.4 dB) |
 | slow_doubler_bias | the doubler's base feeds ten times too long, in the schematic and the layout alike | spec:startup in signoff/tripler.toml (the pair's idle current, input absent) |
 | quad_collector_swap | one quad collector drawn onto the wrong output rail in layout/core.tcl | lvs in signoff/quad.toml |
 | trap_coil_short | both trap coils entered as 0.3 nH in place of 0.4 nH in spice/tripler.sp | not caught since the quad tank was widened, listed in signoff/pending (doc/notes/model-fault-trap.md) |
