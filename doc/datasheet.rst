@@ -916,7 +916,7 @@ the following table, each carried in the pending list.
        bias path.
 
 The other three planted faults are caught on the extracted core:
-secondary_in_phase by main_tt, slow_doubler_bias by startup and
+secondary_in_phase by cg, slow_doubler_bias by startup and
 trap_coil_short (the trap coil entered as 0.4 nH for 0.5 nH) by the
 model's flatness row at every corner, at 4.21 to 4.48 dB in the CI run of
 commit fd25509. The fault

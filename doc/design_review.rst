@@ -459,3 +459,10 @@ other blocks as schematics.
        only falls later, at a coarse step once the block is off. wake
        starts from the powered-down operating point with no dwell.
      - CI wall time, README section 5.
+   * - 31
+     - With the symmetric quad load, the fault secondary_in_phase cancels
+       every output tone alike. lead_db stayed at 13.4 dB while CG fell to
+       -68.5 dB, so main_tt no longer caught it (CI run of commit 3a0533f).
+     - moderate
+     - The fault is aimed at spec:cg. The design was not changed.
+     - the faults check of signoff/tripler.toml.
