@@ -915,11 +915,10 @@ the following table, each carried in the pending list.
        fault slow_doubler_bias shows that the startup row catches a slow
        bias path.
 
-The other three planted faults are caught on the extracted core:
-secondary_in_phase by cg, slow_doubler_bias by startup and
-trap_coil_short (the trap coil entered as 0.4 nH for 0.5 nH) by the
-model's flatness row at every corner, at 4.21 to 4.48 dB in the CI run of
-commit fd25509. The fault
+Two planted faults are caught on the extracted core: secondary_in_phase
+by cg (CG -68.5 dB at tt in the CI run of commit 3a0533f) and
+slow_doubler_bias by startup. trap_coil_short is no longer caught by the
+model's flatness row since the quad tank was widened (section 9.1). The fault
 quad_collector_swap is caught by LVS in the quad's configuration.
 
 9.2 Limits of the models
