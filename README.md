@@ -294,7 +294,10 @@ wall time above was measured. A clean-clone CI run of commit 3a0533f
 took 73.5 minutes (4409 s) on 8 cores, well over the 30 minute aim. The
 planted faults took 2562 s of it and the rows of signoff/tripler.toml
 1395 s. That run failed only on the fault secondary_in_phase, which
-main_tt no longer caught and which is now aimed at spec:cg.
+main_tt no longer caught and which is now aimed at spec:cg. The clean-clone
+CI run of commit 07e00af passed (exit 0) in 75.8 minutes (4547 s), with
+tripler and crossings SIGNOFF OPEN on pending items only and doubler and
+quad SIGNOFF PASS. The faults took 2704 s of it.
 
 The startup run was timed again with both drawn cells extracted, and it
 takes 127 s of CPU against the plan's 90 s. The startup and model times
