@@ -79,12 +79,14 @@ clean:
 	rm -rf build
 
 # ---------------------------------------------------------------- crossings
-# Shortest bench of each block at the crossing corners, two runs at a time
-# whatever -j make was given. build/crossings/figures.log keeps every
+# Shortest bench of each block, with start-up and wake, at the crossing
+# corners, CROSSING_JOBS runs at a time whatever -j make was given. build/crossings/figures.log keeps every
 # command, signoff's output and the figures each deck and post printed, and
 # the results part of doc/crossings.rst is written from it.
-CROSSING_CORNERS := slow_cold fast_hot_low slow_hot_low fast_cold_high slow_fast_passives fast_slow_passives
+CROSSING_CORNERS := slow_cold fast_hot_low slow_hot_low fast_cold_high slow_fast_passives fast_slow_passives \
+                    slow_cold_high sf_cold_low
 CROSSING_FINS    := 8.5e9 9.0e9 9.5e9
+CROSSING_JOBS    := 4
 
 
 crossings: netlists layout
@@ -94,10 +96,12 @@ crossings: netlists layout
 	    for fin in $(CROSSING_FINS); do echo chain $$corner $$fin; done; \
 	    echo bias_ramp $$corner -; \
 	    echo quiet $$corner -; \
+	    echo startup $$corner -; \
+	    echo wake $$corner -; \
 	done > build/crossings/runs
 	{ echo "design: commit $$(git rev-parse --short HEAD)"; git status --short | sed "s/^/design: /"; } \
 	    > build/crossings/design
-	xargs -P 2 -L 1 sh -c ' \
+	xargs -P $(CROSSING_JOBS) -L 1 sh -c ' \
 	    run=$$0-$$1; at=; \
 	    if [ $$2 != - ]; then run=$$run-$$2; at="--at fin=$$2"; fi; \
 	    command="signoff sim signoff/crossings.toml $$0 --corner $$1 --samples 0 $${at:+$$at }-j 1 --out build/crossings/$$run"; \
@@ -123,7 +127,7 @@ crossings: netlists layout
 	        skip = 1 }' \
 	    doc/crossings.rst > build/crossings/crossings.rst
 	cp build/crossings/crossings.rst doc/crossings.rst
-	@sed -n '/^3.4 Misses/,$$p' build/crossings/results.rst
+	@sed -n '/^3.6 Misses/,$$p' build/crossings/results.rst
 
 # ---------------------------------------------------------------- records
 # Model runs too long for CI. Each target keeps signoff's output of every

@@ -32,7 +32,7 @@ function table(kind, names, heading,   count, cells, i, r) {
 /^exit / || /^    / || /^Not a sign-off/ { next }
 { record_lines = record_lines "\n    " $0 }
 /^row [a-z_0-9]+, (missed|not measured)/ { misses = misses "\n    " $0 }
-/^(chain|bias_ramp|quiet) [a-z_]+( fin=[0-9.e+]+)?: / {
+/^(chain|bias_ramp|quiet|startup|wake) [a-z_]+( fin=[0-9.e+]+)?: / {
     split(substr($0, 1, index($0, ": ") - 1), word, " ")
     body = substr($0, index($0, ": ") + 2)
     bench[runs] = word[1]; corner[runs] = word[2]
@@ -49,7 +49,9 @@ END {
     table("chain", "fin_ghz cg_db hrr1_dbc hrr2_dbc lead_db vce_max_v vbc_max_v window_db power_mw", "3.1 Chain")
     table("bias_ramp", "slow_start_pct", "3.2 Bias ramp")
     table("quiet", "kick_cm_mv kick_diff_mv kick_col_mv kick_out_mv decay_cm_db decay_diff_db decay_col_db decay_out_db", "3.3 Quiet")
-    print "3.4 Misses"; print "----------"; print ""
+    table("startup", "settle_pct settle_on_pct settle_off_pct", "3.4 Start-up")
+    table("wake", "settle_pct settle_on_pct settle_off_pct", "3.5 Wake")
+    print "3.6 Misses"; print "----------"; print ""
     if (misses == "") { print "Every row was met and every run gave its figures."; print "" }
     else { print "signoff reported the following rows missed or runs failed."; print ""; print "::"; print misses; print "" }
     print "" > record
