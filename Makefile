@@ -25,7 +25,7 @@ export PYTHON_EXE
 KLAYOUT_CHECK = @test -n "$(PYTHON_EXE)" && "$(PYTHON_EXE)" -c 'import klayout.db' >/dev/null 2>&1 || \
     { echo "make: no Python with the klayout module (tried $(or $(PYTHON_EXE),$(PYTHON_CANDIDATES))); set PYTHON_EXE"; exit 1; }
 
-.PHONY: all netlists layout picture chain test signoff clean crossings
+.PHONY: all netlists layout picture chain test signoff results clean crossings
 
 all: chain
 
@@ -74,6 +74,12 @@ test:
 
 signoff: netlists layout
 	@for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || exit 1; done
+
+# The README's result tables, from the last signoff run of every
+# configuration (make signoff, or CI's own build/signoff).
+SIGNOFF_OUT ?= build/signoff
+results:
+	python3 -m tripler.results --signoff $(SIGNOFF_OUT) $(CONFIGS)
 
 clean:
 	rm -rf build
