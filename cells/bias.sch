@@ -583,23 +583,25 @@ C {devices/lab_pin.sym} 2320 -430 0 1 {name=l155 lab=vcc}
 C {devices/lab_pin.sym} 2280 -400 0 0 {name=l156 lab=en}
 C {devices/lab_pin.sym} 2320 -370 0 1 {name=l157 lab=enb0}
 C {devices/lab_pin.sym} 2320 -400 0 1 {name=l158 lab=vcc}
-T {long and narrow, under 30 nA
-at 0.3 and 0.7 vcc, fast_hot} 2260 -340 0 0 0.2 0.2 {}
+T {long and narrow: the only pull-up of enb0, so a low
+pulse on en shorter than 2 ns never reaches MI2;
+under 30 nA with en at 0.7 vcc, fast_hot} 2260 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -150 0 0 {name=MI1N
-l=3u
-w=0.3u
+l=1u
+w=1u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.09p ad=0.09p ps=1.2u pd=1.2u
+as=0.3p ad=0.3p ps=2.6u pd=2.6u
 }
 C {devices/lab_pin.sym} 2320 -180 0 1 {name=l159 lab=enb0}
 C {devices/lab_pin.sym} 2280 -150 0 0 {name=l160 lab=en}
 C {devices/lab_pin.sym} 2320 -120 0 1 {name=l161 lab=gnd}
 C {devices/lab_pin.sym} 2320 -150 0 1 {name=l162 lab=gnd}
-T {} 2260 -90 0 0 0.2 0.2 {}
+T {pulls enb0 down in 0.6 ns with en at 0.7 vcc, slow_cold;
+trips above 0.35 vcc, 0.1 uA with en at 0.3 vcc, fast_hot} 2260 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -400 0 0 {name=MI2P
 l=0.45u
 w=2u
@@ -690,3 +692,165 @@ C {devices/lab_pin.sym} 3180 -150 0 0 {name=l184 lab=enb}
 C {devices/lab_pin.sym} 3220 -120 0 1 {name=l185 lab=gnd}
 C {devices/lab_pin.sym} 3220 -150 0 1 {name=l186 lab=gnd}
 T {} 3160 -90 0 0 0.2 0.2 {}
+T {doubler boost} 2300 100 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 250 0 0 {name=MW_chg
+l=0.45u
+w=6u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.8p ad=1.8p ps=12.6u pd=12.6u
+}
+C {devices/lab_pin.sym} 2320 220 0 1 {name=l1001 lab=vcc}
+C {devices/lab_pin.sym} 2280 250 0 0 {name=l1002 lab=enb}
+C {devices/lab_pin.sym} 2320 280 0 1 {name=l1003 lab=wdrv}
+C {devices/lab_pin.sym} 2320 250 0 1 {name=l1004 lab=vcc}
+T {opens the window with enb;
+wide, so that RW sets its time} 2260 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 250 0 0 {name=MW_p
+l=2u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.09p ad=0.09p ps=1.2u pd=1.2u
+}
+C {devices/lab_pin.sym} 2720 220 0 1 {name=l1005 lab=vcc}
+C {devices/lab_pin.sym} 2680 250 0 0 {name=l1006 lab=wramp}
+C {devices/lab_pin.sym} 2720 280 0 1 {name=l1007 lab=window}
+C {devices/lab_pin.sym} 2720 250 0 1 {name=l1008 lab=vcc}
+T {weak, so that the hv threshold of MW_n
+ends the window, later at slow corners;
+off once wramp is at vcc} 2660 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 250 0 0 {name=MG_pw
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.6p ad=0.6p ps=4.6u pd=4.6u
+}
+C {devices/lab_pin.sym} 3120 220 0 1 {name=l1009 lab=vcc}
+C {devices/lab_pin.sym} 3080 250 0 0 {name=l1010 lab=window}
+C {devices/lab_pin.sym} 3120 280 0 1 {name=l1011 lab=boostb}
+C {devices/lab_pin.sym} 3120 250 0 1 {name=l1012 lab=vcc}
+T {NAND of window and on,
+releases MB in 0.5 ns} 3060 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 250 0 0 {name=MG_pon
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.6p ad=0.6p ps=4.6u pd=4.6u
+}
+C {devices/lab_pin.sym} 3520 220 0 1 {name=l1013 lab=vcc}
+C {devices/lab_pin.sym} 3480 250 0 0 {name=l1014 lab=on}
+C {devices/lab_pin.sym} 3520 280 0 1 {name=l1015 lab=boostb}
+C {devices/lab_pin.sym} 3520 250 0 1 {name=l1016 lab=vcc}
+T {keeps MB off while powered down} 3460 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3900 250 0 0 {name=MB
+l=0.45u
+w=14u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=4.2p ad=4.2p ps=28.6u pd=28.6u
+}
+C {devices/lab_pin.sym} 3920 220 0 1 {name=l1017 lab=vcc}
+C {devices/lab_pin.sym} 3880 250 0 0 {name=l1018 lab=boostb}
+C {devices/lab_pin.sym} 3920 280 0 1 {name=l1019 lab=idbl}
+C {devices/lab_pin.sym} 3920 250 0 1 {name=l1020 lab=vcc}
+T {boost into idbl, 250 uA (3.4 idbl) at slow_cold,
+480 uA at fast_hot; under 30 pA when off} 3860 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2300 550 0 0 {name=RW
+w=0.5u
+l=40u
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 2300 520 0 1 {name=l1021 lab=wdrv}
+C {devices/lab_pin.sym} 2300 580 0 1 {name=l1022 lab=wramp}
+T {20 kohm; with CW the boost ends 12.7 ns after
+en rises at slow_cold, 9.1 at tt and 6.7 at fast_hot,
+once the step that the input buffer puts on
+the doubler's bases as it wakes is made up} 2340 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 550 0 0 {name=MW_n
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.3p ad=0.3p ps=2.6u pd=2.6u
+}
+C {devices/lab_pin.sym} 2720 520 0 1 {name=l1023 lab=window}
+C {devices/lab_pin.sym} 2680 550 0 0 {name=l1024 lab=wramp}
+C {devices/lab_pin.sym} 2720 580 0 1 {name=l1025 lab=gnd}
+C {devices/lab_pin.sym} 2720 550 0 1 {name=l1026 lab=gnd}
+T {ends the window at its threshold,
+near 0.55 of vcc at slow_cold} 2660 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 550 0 0 {name=MG_nw
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.6p ad=0.6p ps=4.6u pd=4.6u
+}
+C {devices/lab_pin.sym} 3120 520 0 1 {name=l1027 lab=boostb}
+C {devices/lab_pin.sym} 3080 550 0 0 {name=l1028 lab=window}
+C {devices/lab_pin.sym} 3120 580 0 1 {name=l1029 lab=gstack}
+C {devices/lab_pin.sym} 3120 550 0 1 {name=l1030 lab=gnd}
+T {NAND stack, turns MB on
+within 0.6 ns of on} 3060 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 850 0 0 {name=CW model=cap_cmim spiceprefix=X m=1 w=16u l=16u}
+C {devices/lab_pin.sym} 2300 820 0 0 {name=l1031 lab=wramp}
+C {devices/lab_pin.sym} 2300 880 0 0 {name=l1032 lab=gnd}
+T {0.39 pF} 2340 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 850 0 0 {name=MW_rst
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.3p ad=0.3p ps=2.6u pd=2.6u
+}
+C {devices/lab_pin.sym} 2720 820 0 1 {name=l1033 lab=wramp}
+C {devices/lab_pin.sym} 2680 850 0 0 {name=l1034 lab=enb}
+C {devices/lab_pin.sym} 2720 880 0 1 {name=l1035 lab=gnd}
+C {devices/lab_pin.sym} 2720 850 0 1 {name=l1036 lab=gnd}
+T {clears the window while powered down} 2660 910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 850 0 0 {name=MG_non
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.6p ad=0.6p ps=4.6u pd=4.6u
+}
+C {devices/lab_pin.sym} 3120 820 0 1 {name=l1037 lab=gstack}
+C {devices/lab_pin.sym} 3080 850 0 0 {name=l1038 lab=on}
+C {devices/lab_pin.sym} 3120 880 0 1 {name=l1039 lab=gnd}
+C {devices/lab_pin.sym} 3120 850 0 1 {name=l1040 lab=gnd}
+T {as MG_nw} 3060 910 0 0 0.2 0.2 {}
