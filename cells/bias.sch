@@ -741,7 +741,7 @@ C {devices/lab_pin.sym} 3080 250 0 0 {name=l1010 lab=window}
 C {devices/lab_pin.sym} 3120 280 0 1 {name=l1011 lab=boostb}
 C {devices/lab_pin.sym} 3120 250 0 1 {name=l1012 lab=vcc}
 T {NAND of window and on,
-releases MB in 0.5 ns} 3060 310 0 0 0.2 0.2 {}
+releases MB in 0.6 ns} 3060 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3500 250 0 0 {name=MG_pon
 l=0.45u
 w=2u
@@ -772,7 +772,7 @@ C {devices/lab_pin.sym} 3880 250 0 0 {name=l1018 lab=boostb}
 C {devices/lab_pin.sym} 3920 280 0 1 {name=l1019 lab=idbl}
 C {devices/lab_pin.sym} 3920 250 0 1 {name=l1020 lab=vcc}
 T {boost into idbl, 250 uA (3.4 idbl) at slow_cold,
-480 uA at fast_hot; under 30 pA when off} 3860 310 0 0 0.2 0.2 {}
+480 uA at fast_hot; 0.1 nA when off, fast_hot} 3860 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2300 550 0 0 {name=RW
 w=0.5u
 l=40u
@@ -803,7 +803,7 @@ C {devices/lab_pin.sym} 2680 550 0 0 {name=l1024 lab=wramp}
 C {devices/lab_pin.sym} 2720 580 0 1 {name=l1025 lab=gnd}
 C {devices/lab_pin.sym} 2720 550 0 1 {name=l1026 lab=gnd}
 T {ends the window at its threshold,
-near 0.55 of vcc at slow_cold} 2660 610 0 0 0.2 0.2 {}
+near 0.6 of vcc at slow_cold} 2660 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3100 550 0 0 {name=MG_nw
 l=0.45u
 w=2u
@@ -819,7 +819,7 @@ C {devices/lab_pin.sym} 3080 550 0 0 {name=l1028 lab=window}
 C {devices/lab_pin.sym} 3120 580 0 1 {name=l1029 lab=gstack}
 C {devices/lab_pin.sym} 3120 550 0 1 {name=l1030 lab=gnd}
 T {NAND stack, turns MB on
-within 0.6 ns of on} 3060 610 0 0 0.2 0.2 {}
+within 0.8 ns of on} 3060 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2300 850 0 0 {name=CW model=cap_cmim spiceprefix=X m=1 w=16u l=16u}
 C {devices/lab_pin.sym} 2300 820 0 0 {name=l1031 lab=wramp}
 C {devices/lab_pin.sym} 2300 880 0 0 {name=l1032 lab=gnd}
