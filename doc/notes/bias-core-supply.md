@@ -1,0 +1,49 @@
+# Bias core follows the supply, not temperature
+
+## Symptom
+
+The bench bias_dc (bias block alone, outputs into block-like diode loads)
+gives line_pct of 20.1, 16.8 and 21.6 percent and ptat_ratio of 0.99, 0.98
+and 1.00 at tt, slow_cold and fast_hot (`signoff sim signoff/tripler.toml
+bias_dc --corner tt,slow_cold,fast_hot`, schematic, the landed core). The
+rows bias_line (at most 3 percent) and bias_ptat (at least 1.25) are missed.
+
+## Cause
+
+Q1 is a diode and the Q2 bank's collectors sit on the core PMOS diode
+(pcore), 0.18 to 0.27 V below their bases. The bank is driven towards
+saturation, and the mirror drains move with vcc, so headroom and
+channel-length modulation set the current instead of delta-VBE over R1.
+
+## Attempt 1 (not landed)
+
+Q1 (four units) and the Q2 bank (32 units, R1 of rppd 2 um by 89.5 um) had
+their bases joined on vb and their collectors on a matched sg13_lv_pmos
+mirror (MP1 at 9.5 times MP2), so that both collectors sit one VSG below
+vcc and delta-VBE is VT ln 76. A PMOS with its gate on the Q2 side's
+collector fed vb into a diode of four units. The NMOS copy and the output
+mirror were cascoded. On the bias block alone it gave the following
+figures (`signoff sim signoff/tripler.toml bias_dc`, schematic).
+
+| Corner | ibuf (uA) | line_pct | ptat_ratio |
+|---|---|---|---|
+| tt | 199.0 | 0.37 | 1.413 |
+| slow_cold | 152.3 | 0.29 | 1.411 |
+| fast_hot | 265.3 | 0.68 | 1.414 |
+
+The chain at tt and 9 GHz gave CG 0.97 dB and 47.4 mW. With the timed
+doubler boost of doc/notes/wake-doubler.md the core failed the wake and
+start-up benches at slow_cold. After en rose the core current overshot to
+1.77 times its reference at 12 ns and idbl to 2.2 times at 15 ns, so the
+wake figure was 100 percent, and the start-up figure after the supply
+ramp was 30 percent on the doubler's pair (wake 11.5 percent at tt). The
+core's start-up kick releases late at slow_cold, and the boost window,
+timed for the landed core, then ends while the currents still ring.
+
+## Status
+
+Not landed. The rows bias_line and bias_ptat stand in signoff/pending with
+the landed core's figures, and cg_margin at slow_hot_low waits for the
+same core. The next attempt must release the start-up kick before the
+boost window closes at slow_cold, and run wake and startup at every corner
+with the boost in place.
