@@ -42,22 +42,28 @@ The top cell's ports are listed below.
 | gnd | supply | ground |
 
 The block has two modes, set by en. The figures below come from runs of
-commit fe760d0 with the doubler and quad extracted (chain at tt and 9 GHz,
+commit 9682fd2 with the doubler and quad extracted (chain at tt and 9 GHz,
 `signoff sim signoff/tripler.toml chain --corner tt`; pd at tt, slow_cold
-and fast_hot, `signoff sim signoff/tripler.toml pd`).
+and fast_hot, `signoff sim signoff/tripler.toml pd`), except the mismatch
+spread, which is from commit 4ff4ede.
 
 | Mode | en | Supply | Rows that hold |
 |---|---|---|---|
 | run | high | 47.5 mW at tt, 9 GHz (45.8 to 49.0 mW over 20 mismatch samples) | every row of the specification and of the project |
-| power-down | low | 0.86 uA at tt, 0.94 uA at slow_cold, 5.78 uA at fast_hot | pd_current (at most 10 uA); wake (at most 5 % from 20 ns after en rises) |
+| power-down | low | 0.87 uA at tt, 0.99 uA at slow_cold, 5.87 uA at fast_hot | pd_current (at most 10 uA); wake (at most 5 % from 20 ns after en rises) |
 
 With en low the bias block holds its PTAT core off (its PMOS gates pulled
 to vcc, the start-up disabled) and pulls every block mirror's gate to gnd,
 and sg13_hv switches open the quad's and the output buffer's base strings.
 The 50 ohm input terminations stay, so the source sees the same load in
-both modes. The inverters that buffer en are sg13_hv, and the first one is
-long and narrow, so that en held at 0.3 or 0.7 vcc draws little crossover
-current.
+both modes. The inverters that buffer en are sg13_hv. The first one has a
+short pull-down (1/1 um), so that the block wakes within a nanosecond of
+en rising, and a weak, long pull-up (0.3/2 um), which filters a low pulse
+on en of 2 ns. When en rises, a timed window of about 7 to 13 ns (an rppd
+and MIM RC ended by an sg13_hv threshold) lets a 14 um sg13_hv PMOS drive
+about 3.5 times idbl into the doubler's bias line. The replica, both base
+feeds and the coupling capacitors then settle with the core instead of
+about 15 ns after it (doc/notes/wake-doubler.md).
 
 The blocks are listed below. Leaf cells are xschem schematics, the top
 level and the passive models are hand-written SPICE, and the doubler and
@@ -65,7 +71,7 @@ the quad are drawn by one Magic Tcl script.
 
 | Cell | Source | Layout | Contents |
 |---|---|---|---|
-| bias | cells/bias.sch | none | delta-VBE PTAT core (npn13G2, 1:8, Q1 at 9.5 times the Q2 bank's current), PMOS and NMOS copies to an sg13_hv output mirror, start-up, enable buffer and power-down holds |
+| bias | cells/bias.sch | none | delta-VBE PTAT core (npn13G2, 1:8, Q1 at 9.5 times the Q2 bank's current), PMOS and NMOS copies to an sg13_hv output mirror, start-up, enable buffer, power-down holds, timed boost of idbl at wake |
 | inbuf | cells/inbuf.sch | none | MIM coupling, 50 ohm rppd terminations, emitter followers and sinks |
 | doubler | cells/doubler.sch | layout/core.tcl | push-push pair, replica bias, primary feed and tuning |
 | quad | cells/quad.sch | layout/core.tcl | double-balanced quad, switched base bias, tank and trap capacitors split in halves with opposite bottom plates, tail |
@@ -77,32 +83,40 @@ the quad are drawn by one Magic Tcl script.
 
 ### 2.0 This revision
 
-The margins of the drawn core were restored and the power-down pin added.
-The table below gives the figures of this revision that were run, with the
-run that made each. Every chain figure is from the doubler and quad
-extracted, with the bias, input buffer and output buffer as schematics.
-The fuller tables after it come from the earlier sign-off run of commit
-fd25509 and predate these changes.
+The doubler's bias now wakes with the core, and the bias block gained its
+own DC bench. The table below gives the figures of this revision that were
+run, with the run that made each. Every chain figure is from the doubler
+and quad extracted, with the bias, input buffer and output buffer as
+schematics. Section 2.3 gives every row at every corner from one CI run.
+The fuller per-corner tables after this section come from the earlier
+sign-off run of commit fd25509 and predate these changes.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| CG, tt, 8.5 / 9.0 / 9.5 GHz (dB) | at least -6, and -4.5 (cg_margin) | -0.22 / 0.98 / 1.11 | `signoff sim signoff/tripler.toml chain --corner tt`, commit fe760d0 |
+| CG, tt, 8.5 / 9.0 / 9.5 GHz (dB) | at least -6, and -4.5 (cg_margin) | -0.22 / 0.98 / 1.11 | `signoff sim signoff/tripler.toml chain --corner tt`, commit fe760d0 (9 GHz repeated at 9682fd2: 0.98) |
 | HRR1 / HRR2, tt, worst of the band (dBc) | at least 30 / 25, and 40 (hrr2_balance) | 39.2 / 85.7 | same run |
-| Supply power, tt, 9 GHz (mW) | at most 50 | 47.49 | same run |
+| Supply power, tt, 9 GHz (mW) | at most 50 | 47.49 | `signoff sim signoff/tripler.toml chain --corner tt --at fin=9e9`, commit 9682fd2 |
 | Supply power over 20 mismatch samples, tt, 9 GHz (mW) | at most 50 (power_mismatch) | 45.76 to 49.05 | `signoff sim signoff/tripler.toml chain --corner tt --samples 20 --at fin=9e9`, commit 4ff4ede |
 | HRR1 over the same samples, worst (dBc) | at least 26 | 42.3 | same run |
-| Supply current with en low, tt / slow_cold / fast_hot (uA) | at most 10 (pd_current) | 0.86 / 0.94 / 5.78 | `signoff sim signoff/tripler.toml pd`, commit fe760d0 |
-| Bias-current error from 20 ns after en rises, tt / slow_cold / fast_hot (%) | at most 5 (wake) | 100 / 100 / 12.1, unmet | `signoff sim signoff/tripler.toml wake`, commit 337ee5e |
+| Supply current with en low, tt / slow_cold / fast_hot (uA) | at most 10 (pd_current) | 0.87 / 0.99 / 5.87 | `signoff sim signoff/tripler.toml pd`, commit 9682fd2 |
+| Bias-current error from 20 ns after en rises, tt / slow_cold / fast_hot (%) | at most 5 (wake) | 0.97 / 4.34 / 0.31 | `signoff sim signoff/tripler.toml wake`, commit 9682fd2 |
+| Bias-current error from 20 ns after a 10 ns supply ramp, tt / slow_cold / fast_hot (%) | at most 5, and 2.5 (startup_margin) | 1.21 / 2.26 / 0.86 | `signoff sim signoff/tripler.toml startup`, commit 9682fd2 |
+| The same at ss, 1.575 V, -20 C and sf, 1.425 V, -20 C, wcs passives (%) | at most 5 | 3.17 / 2.38 | startup on a scratch configuration with those corners, commit 9682fd2 |
+| Bias outputs' move over 1.425 to 1.575 V, tt / slow_cold / fast_hot (%) | at most 3 (bias_line) | 20.1 / 16.8 / 21.6, unmet | `signoff sim signoff/tripler.toml bias_dc`, schematic, commit f53612a |
+| Core current at 85 C over -20 C, tt / slow_cold / fast_hot | at least 1.25 (bias_ptat) | 0.99 / 0.98 / 1.00, unmet | same run |
 | CG at slow_hot_low, worst (dB) | at least -4.5 (cg_margin) | -5.39 at 9.5 GHz, unmet | `signoff run signoff/crossings.toml` in a CI run of commit 337ee5e |
-| HRR2 at every corner and crossing, worst (dBc) | at least 40 (hrr2_balance) | 75.2 (slow_hot_low) | chain runs of the symmetric quad load with the earlier bias block, commit b0bcc2b |
+| Model flatness with trap_coil_decimal planted, tt (dB) | over 4 to be caught | 15.96 (1.24 clean) | `signoff sim signoff/tripler.toml model --corner tt` on a patched copy, commit 0808f2a |
 
-Two project rows are unmet and stand in signoff/pending. The wake row
-misses because the doubler's replica and pair come up about 40 ns after
-en rises (doc/notes/wake-doubler.md), and cg_margin misses at the slow and
-hot crossing because the matched bias block's current no longer rises with
-temperature at the slow corner (doc/notes/bias-flat-at-slow-hot.md). The
-planted fault trap_coil_short is no longer caught by the model's flatness
-row since the quad tank was widened (doc/notes/model-fault-trap.md).
+Three project rows are unmet and stand in signoff/pending, all from the
+bias core. The landed core follows the supply and is flat with
+temperature (doc/notes/bias-core-supply.md), so bias_line and bias_ptat
+miss, and cg_margin misses at the slow and hot crossing, where every block
+runs about 27 percent low (doc/notes/bias-flat-at-slow-hot.md). A rebuilt
+core met bias_line and bias_ptat on the bias block alone but overshot
+after en rose at slow_cold, and was not landed. The planted fault
+trap_coil_short is still not caught by the model's flatness row, and
+trap_coil_decimal now moves the model past its row
+(doc/notes/model-fault-trap.md).
 
 The figures below come from `signoff run signoff/tripler.toml` in the CI
 run (.ci/run on a clean clone) of commit fd25509, which the CI run of
@@ -257,7 +271,8 @@ The other targets are listed below.
 | `make picture` | renders doc/core_layout.png from that layout |
 | `make test` | runs the tests of the project's own measurements |
 | `make signoff` | runs `signoff run` on each configuration in signoff/, as CI does |
-| `make crossings` | runs the chain, bias ramp and quiet benches at the crossing corners and rewrites the results in doc/crossings.rst (outside CI) |
+| `make crossings` | runs the chain, bias ramp, quiet, startup and wake benches at the crossing corners and rewrites the results in doc/crossings.rst (outside CI) |
+| `make results` | prints the result tables of section 2.3 from the last `signoff run` of every configuration (SIGNOFF_OUT names another run's build/signoff) |
 | `make sweep` | runs the model over 8.0 to 10.0 GHz and -6 to +6 dBm at tt, slow_cold and fast_hot, with chain points, into doc/records/sweep.csv (outside CI) |
 | `make imbalance` | runs the model and the chain at tt and 9 GHz with the secondary's halves and the input unbalanced, into doc/records/imbalance.csv (outside CI) |
 | `make datasheet` | draws the datasheet's curves into doc/plots/ from the sweep record and its own runs at tt (outside CI, matplotlib 3.10.8) |
@@ -312,6 +327,7 @@ the project and rebuilt there.
 | slow_doubler_bias | the doubler's base feeds ten times too long, in the schematic and the layout alike | spec:startup in signoff/tripler.toml (the pair's idle current, input absent) |
 | quad_collector_swap | one quad collector drawn onto the wrong output rail in layout/core.tcl | lvs in signoff/quad.toml |
 | trap_coil_short | both trap coils entered as 0.3 nH in place of 0.4 nH in spice/tripler.sp | not caught since the quad tank was widened, listed in signoff/pending (doc/notes/model-fault-trap.md) |
+| trap_coil_decimal | both trap coils entered as 0.04 nH in place of 0.4 nH in spice/tripler.sp, a slipped decimal point | spec:flatness in signoff/tripler.toml (model flatness 15.96 dB at tt against 1.24 dB clean, commit 0808f2a) |
 | no_startup_device | the bias block's start-up device left out | not caught, listed in signoff/pending (doc/notes/startup-without-kick.md) |
 | outbuf_string_always_on | the output buffer's base string left without its power-down switch | spec:pd_current in signoff/tripler.toml |
 
