@@ -466,3 +466,104 @@ other blocks as schematics.
      - moderate
      - The fault is aimed at spec:cg. The design was not changed.
      - the faults check of signoff/tripler.toml.
+
+8 Findings on the bias core and the doubler's wake
+==================================================
+
+The bias block was run alone, and the wake and start-up benches were read
+current by current. The findings, their fixes and their cover are listed
+in the following table. Figures come from the schematic of the bias block
+and, for the chain, wake and start-up, from runs with the doubler and quad
+extracted. Runs before the fix are of commit ceec4fb, and runs after it of
+commit 9682fd2 (wake, start-up, pd) and f53612a (bias_dc).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - The bias outputs move 16.8 to 21.6 percent of their 1.5 V value over
+       1.425 to 1.575 V, and the core current at 85 C is 0.98 to 1.00 times
+       that at -20 C (bias_dc at the three corners). The Q2 bank's
+       collectors sit 0.18 to 0.27 V below their bases.
+     - serious
+     - Not mended in this revision. A rebuilt core with Q1 and the Q2 bank
+       on a matched PMOS mirror gave 0.29 to 0.68 percent and 1.41 on the
+       bias block alone, but overshot after en rose at slow_cold and was
+       not landed (doc/notes/bias-core-supply.md, attempt 1).
+     - rows bias_line and bias_ptat at every corner, pending.
+   * - 33
+     - After en rose the doubler's replica reached 95 percent of its
+       current only 25.8 ns after the edge at tt (wake 100, 100 and
+       12.1 percent at tt, slow_cold and fast_hot), and after the supply
+       ramp the pair was 4.67 percent off at ss, 1.575 V, -20 C.
+     - serious
+     - A timed window after en rises lets a 14 um sg13_hv PMOS drive about
+       3.5 times idbl into the doubler's bias line (doc/notes/wake-doubler.md).
+       Wake is 0.97, 4.34 and 0.31 percent, start-up 1.21, 2.26 and 0.86.
+     - rows wake and startup_margin at every corner.
+   * - 34
+     - No caught fault moved a figure of the model, because trap_coil_short
+       stays under the flatness row since the quad tank was widened.
+     - serious
+     - trap_coil_decimal enters both trap coils as 0.04 nH. The model's
+       flatness at tt is 15.96 dB against 1.24 dB clean. trap_coil_short
+       stays as a listed miss.
+     - the faults check of signoff/tripler.toml.
+   * - 35
+     - A follower on the replica needs about 1.8 V at ss, -20 C, and a
+       level held while en is low leaves the pair on through the primary
+       feed. A detector on the idbl node released within 2 ns, because the
+       replica clamps the node while the bases still lag behind their feeds
+       and the input buffer's outputs fall about 0.66 V after the edge.
+     - serious
+     - The boost is timed by an rppd and MIM RC (7 to 13 ns over the
+       corners), and idbl and the pair's bases stay at gnd while en is low.
+       pd_current is 0.87, 0.99 and 5.87 uA.
+     - rows wake, startup_margin and pd_current.
+   * - 36
+     - The first inverter of en (sg13_hv NMOS, 0.3/3 um) had little
+       overdrive at en = 0.7 vcc, and on rose 9.6 ns after the edge at
+       slow_cold.
+     - serious
+     - The pull-down is 1/1 um, and on rises 2.5 ns after the edge. The
+       weak pull-up keeps the 2 ns filter on the falling edge, checked at
+       tt, slow_cold, fast_hot and ff, 1.575 V, -20 C on a scratch deck.
+     - row wake at slow_cold.
+   * - 37
+     - The hardest start-up cases (ss, 1.575 V, -20 C and sf, 1.425 V,
+       -20 C) were corners of no configuration.
+     - serious
+     - Both are corners of signoff/crossings.toml (slow_cold_high and
+       sf_cold_low), and ``make crossings`` runs startup and wake at every
+       crossing corner. Start-up there is 3.17 and 2.38 percent. The
+       crossings record was not rerun in this revision.
+     - rows of signoff/crossings.toml at both corners; ``make crossings``.
+   * - 38
+     - A core held against the supply would raise the typical current by
+       about a quarter and the supply power to nearly 59 mW.
+     - serious
+     - The rebuilt core of attempt 1 was centred at 199.0 uA for ibuf at
+       tt, and the chain drew 47.4 mW there. It was not landed.
+     - rows power and power_mismatch, once the core lands.
+   * - 39
+     - bias_dc would pass a dead core, whose leakage hardly moves with the
+       supply.
+     - serious
+     - bias_dc prints line_pct = 100 and ptat_ratio = 0 when any output is
+       below half its typical value over the sweep or at either
+       temperature. The check has not yet been run on a dead core.
+     - rows bias_line and bias_ptat.
+   * - 40
+     - The chain, startup, wake and quiet benches read the core by name.
+     - moderate
+     - The rebuilt core kept xq1, vb, pcore, e2 and pout with their
+       meanings and changed the benches' guesses with it. The powered-down
+       operating point of wake then needed its guess to follow en, which
+       the attempt's note records.
+     - the benches at every corner, once the core lands.
