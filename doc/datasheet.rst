@@ -915,11 +915,15 @@ the following table, each carried in the pending list.
        fault slow_doubler_bias shows that the startup row catches a slow
        bias path.
 
-Two planted faults are caught on the extracted core: secondary_in_phase
+These planted faults are caught on the extracted core: secondary_in_phase
 by cg (CG -68.5 dB at tt in the CI run of commit 3a0533f) and
 slow_doubler_bias by startup. trap_coil_short is no longer caught by the
-model's flatness row since the quad tank was widened (section 9.1). The fault
-quad_collector_swap is caught by LVS in the quad's configuration.
+model's flatness row since the quad tank was widened (section 9.1), and
+trap_coil_decimal, both trap coils entered as 0.04 nH, moves the model's
+flatness at tt to 15.96 dB and is caught by that row (model run on a
+patched copy of commit 0808f2a). The fault outbuf_string_always_on is
+caught by pd_current, and quad_collector_swap by LVS in the quad's
+configuration.
 
 9.2 Limits of the models
 ------------------------
