@@ -40,6 +40,11 @@ ramp was 30 percent on the doubler's pair (wake 11.5 percent at tt). The
 core's start-up kick releases late at slow_cold, and the boost window,
 timed for the landed core, then ends while the currents still ring.
 
+The powered-down operating point of the wake bench did not converge with
+the rebuilt core and the boost together while the bench kept its on-state
+guess (vb at 0.75 V). A guess that follows enlow (vb at 0 and the PMOS
+lines at vdd when en is low) converged, and the attempt's run above used it.
+
 ## Status
 
 Not landed. The rows bias_line and bias_ptat stand in signoff/pending with
