@@ -23,6 +23,7 @@ STEP_S    = 0.5e-12
 ORDERS    = (1, 2, 3, 4, 5)
 AC_STEP   = 25e6
 OPTIONS   = ".options method=gear reltol=1e-4"
+ON_GUESS  = ".nodeset v(xbias.vb)=0.8 v(xbias.pcore)={vdd-0.7} v(xbias.pout)={vdd-0.7}"
 BLOCKS    = {"bias": "xbias", "inbuf": "xin", "doubler": "xdbl", "quad": "xquad", "outbuf": "xout"}
 
 
@@ -150,6 +151,10 @@ def deck(title, header, netlist, passives, body, extra, control):
     lines += [" ".join(words) for words in body]
     lines += ["vsup    vsup 0     {vdd}", "rsup    vsup vcc   0.1", "ven     en   vcc   0",
               "rload   outp outn  100"]
+    # Without an on-state guess the operating point of a deck that holds the
+    # bias block fails to converge since the timed doubler boost was added.
+    if any(words[0] == BLOCKS["bias"] for words in body):
+        lines.append(ON_GUESS)
     lines += extra + [OPTIONS, ".control", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
