@@ -87,7 +87,9 @@ The doubler's bias now wakes with the core, and the bias block gained its
 own DC bench. The table below gives the figures of this revision that were
 run, with the run that made each. Every chain figure is from the doubler
 and quad extracted, with the bias, input buffer and output buffer as
-schematics. Section 2.3 gives every row at every corner from one CI run.
+schematics. `make results` prints every row's worst value at every corner
+from the last sign-off run. No CI run of this revision finished within the
+working session that made it, so its per-corner table is not given here.
 The fuller per-corner tables after this section come from the earlier
 sign-off run of commit fd25509 and predate these changes.
 
