@@ -316,6 +316,18 @@ CI run of commit 07e00af passed (exit 0) in 75.8 minutes (4547 s), with
 tripler and crossings SIGNOFF OPEN on pending items only and doubler and
 quad SIGNOFF PASS. The faults took 2704 s of it.
 
+This revision adds the bias_dc rows, startup_margin, hrr2_mismatch, two
+crossing corners and the fault trap_coil_decimal, which reruns the model
+at three corners. The clean-clone CI run of commit f53612a (empty HOME,
+PYTHON_EXE unset) ended crossings SIGNOFF OPEN on pending items only and
+doubler and quad SIGNOFF PASS. In signoff/tripler.toml its spec check took
+1359 s and measured every row but flatness and model_agreement, whose
+output-buffer block run lost its operating point at tt and slow_cold
+(doc/notes/model-op-boost.md). That run was stopped in its faults stage
+and is not a pass. The CI run of the mended commit 0d1886d did not finish
+within the working session that started it, so this revision has no
+recorded CI wall time, and its CI result is the landing's own.
+
 The startup run was timed again with both drawn cells extracted, and it
 takes 127 s of CPU against the plan's 90 s. The startup and model times
 were measured while a three-core record run shared the machine.
