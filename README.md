@@ -324,8 +324,13 @@ doubler and quad SIGNOFF PASS. In signoff/tripler.toml its spec check took
 1359 s and measured every row but flatness and model_agreement, whose
 output-buffer block run lost its operating point at tt and slow_cold
 (doc/notes/model-op-boost.md). That run was stopped in its faults stage
-and is not a pass. The CI run of the mended commit 0d1886d did not finish
-within the working session that started it, so this revision has no
+and is not a pass. The CI run of the mended commit 0d1886d ended crossings
+SIGNOFF OPEN on pending items only and doubler and quad SIGNOFF PASS, and
+the spec check of signoff/tripler.toml took 1889 s with 21 of 24 items
+passed, the three open ones pending (vbc_max, bias_line, bias_ptat). The
+model gave flatness 1.24, 0.75 and 1.96 dB and agreement 0.34, 0.23 and
+0.30 dB at tt, slow_cold and fast_hot. Its faults stage had not finished
+when the working session that started it ended, so this revision has no
 recorded CI wall time, and its CI result is the landing's own.
 
 The startup run was timed again with both drawn cells extracted, and it
