@@ -243,3 +243,17 @@ def test_rppd_share_counts_only_rppd():
 def test_silent_rppd_fails():
     with pytest.raises(model.ModelError):
         model.rppd_share({"n.xout.xrd.nr1": 0.0, "q.xquad.xq1.qnpn13g2": 1e-18}, 1e-18)
+
+
+# ---------------------------------------------------------------- block decks
+
+def test_deck_with_bias_block_carries_on_state_guess():
+    body = [["xbias", "ibuf", "idbl", "iquad", "iout", "vcc", "0", "en", "on", "bias"]]
+    text = blocks.deck("t", "h", "n", "p", body, [], ["op"])
+    assert text.count(blocks.ON_GUESS) == 1
+    assert text.index(blocks.ON_GUESS) < text.index(".control")
+
+
+def test_deck_without_bias_block_has_no_guess():
+    body = [["xout", "qp", "qn", "outp", "outn", "vfo", "iout", "vcc", "0", "on", "outbuf"]]
+    assert ".nodeset" not in blocks.deck("t", "h", "n", "p", body, [], ["op"])
