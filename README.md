@@ -88,8 +88,8 @@ own DC bench. The table below gives the figures of this revision that were
 run, with the run that made each. Every chain figure is from the doubler
 and quad extracted, with the bias, input buffer and output buffer as
 schematics. `make results` prints every row's worst value at every corner
-from the last sign-off run. No CI run of this revision finished within the
-working session that made it, so its per-corner table is not given here.
+from the last sign-off run, and section 2.3 gives it for this revision's
+CI run.
 The fuller per-corner tables after this section come from the earlier
 sign-off run of commit fd25509 and predate these changes.
 
@@ -258,6 +258,73 @@ command and commit that made it, and keeps failed runs. Over the sweep's
 doc/records/README.md sums up both records. The datasheet, with its
 curves, is doc/datasheet.rst.
 
+### 2.3 Every row, CI run of 0d1886d
+
+The tables below were printed by `make results` from the build folder of
+the clean-clone CI run of commit 0d1886d (section 5). Each cell is the
+worst value of the row at that corner over its frequencies, temperatures
+and mismatch samples. signoff's netlist column reads "schematic" for every
+chain row, because the bias, input buffer and output buffer have no
+layout, while the doubler and the quad are simulated as extracted. Status
+is signoff's own. Every row that reads fail stands in signoff/pending.
+
+Configuration signoff/tripler.toml:
+
+| Row | Limit | Unit | tt | slow_cold | fast_hot | Source | Status |
+|---|---|---|---|---|---|---|---|
+| main_tt | at least 10 | dB | 25.12 |  |  | schematic | pass |
+| main | at least 10 | dB | 23.22 | 27.43 | 20.03 | schematic | pass |
+| cg | at least -6 | dB | -0.216 | -1.96 | 0.349 | schematic | pass |
+| hrr1 | at least 30 | dBc | 39.22 | 37.44 | 34.81 | schematic | pass |
+| hrr1_mismatch | at least 26 | dBc | 37.95 |  |  | schematic | pass |
+| hrr1_stretch | at least 36 | dBc | 39.22 |  |  | schematic | not judged (stretch) |
+| hrr2 | at least 25 | dBc | 85.64 | 79.08 | 87.72 | schematic | pass |
+| flatness | at most 4 | dB | 1.241 | 0.746 | 1.958 | model | pass |
+| startup | at most 5 | % | 1.211 | 2.261 | 0.856 | schematic | pass |
+| power | at most 50 | mW | 47.49 |  |  | schematic | pass |
+| model_agreement | at most 1.5 | dB | 0.343 | 0.233 | 0.297 | model | pass |
+| noise_floor | none | dBc/Hz | -150.7 | -149.6 | -151.2 | model | not judged (stretch) |
+| vce_max | at most 1.6 | V | 1.503 | 1.414 | 1.557 | schematic | pass |
+| vbc_max | at most 0.3 | V | 0.595 | 0.418 | 0.672 | schematic | fail |
+| cg_margin | at least -4.5 | dB | -0.216 | -1.96 | 0.349 | schematic | pass |
+| hrr2_balance | at least 40 | dBc | 85.64 | 79.08 | 87.72 | schematic | pass |
+| power_mismatch | at most 50 | mW | 49.13 |  |  | schematic | pass |
+| hrr2_mismatch | at least 25 | dBc | 33.18 |  |  | schematic | pass |
+| window | at most 0.2 | dB | 0.012 | 0.007 | 0.019 | schematic | pass |
+| quiet | at least 40 | dB | 85.51 | 86.34 | 84.91 | schematic | pass |
+| startup_margin | at most 2.5 | % | 1.211 | 2.261 | 0.856 | schematic | pass |
+| startup_slow | at most 5 | % | 0.0002333 | 0.0002084 | 0.0002346 | schematic | pass |
+| bias_line | at most 3 | % | 20.15 | 16.82 | 21.62 | schematic | fail |
+| bias_ptat | at least 1.25 |  | 0.9905 | 0.982 | 0.9966 | schematic | fail |
+| pd_current | at most 10 | uA | 0.8742 | 0.9857 | 5.868 | schematic | pass |
+| wake | at most 5 | % | 0.971 | 4.338 | 0.307 | schematic | pass |
+
+Configuration signoff/crossings.toml:
+
+| Row | Limit | Unit | slow_cold | fast_hot_low | fast_cold_high | slow_hot_low | slow_fast_passives | fast_slow_passives | slow_cold_high | sf_cold_low | Source | Status |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| cg | at least -6 | dB | -1.96 | -0.98 | 1.995 | -5.394 | -3.474 | 2.133 | -0.956 | -1.085 | schematic | pass |
+| hrr1 | at least 30 | dBc | 37.44 | 34.97 | 34.27 | 36.22 | 35.93 | 34.46 | 35.59 | 35.83 | schematic | pass |
+| cg_margin | at least -4.5 | dB | -1.96 | -0.98 | 1.995 | -5.394 | -3.474 | 2.133 | -0.956 | -1.085 | schematic | fail |
+| hrr2_balance | at least 40 | dBc | 79.08 | 86.65 | 87.97 | 75.81 | 85.74 | 85.84 | 78.39 | 78.28 | schematic | pass |
+| hrr2 | at least 25 | dBc | 79.08 | 86.65 | 87.97 | 75.81 | 85.74 | 85.84 | 78.39 | 78.28 | schematic | pass |
+| lead | at least 10 | dB | 27.43 | 22.16 | 21.39 | 26.2 | 21.75 | 23.3 | 23.74 | 25.75 | schematic | pass |
+| vce_max | at most 1.6 | V | 1.414 | 1.37 | 1.557 | 1.315 | 1.377 | 1.556 | 1.519 | 1.432 | schematic | pass |
+| vbc_max | at most 0.3 | V | 0.418 | 0.485 | 0.672 | 0.269 | 0.347 | 0.6 | 0.45 | 0.469 | schematic | fail |
+| window | at most 0.2 | dB | 0.007 | 0.02 | 0.043 | 0.008 | 0.011 | 0.01 | 0.006 | 0.007 | schematic | pass |
+
+Configuration signoff/doubler.toml:
+
+| Row | Limit | Unit | tt | slow_cold | fast_hot | Source | Status |
+|---|---|---|---|---|---|---|---|
+| i2f | at least 2.7 | mA | 6.934 | 5.752 | 7.594 | extracted | pass |
+
+Configuration signoff/quad.toml:
+
+| Row | Limit | Unit | tt | slow_cold | fast_hot | Source | Status |
+|---|---|---|---|---|---|---|---|
+| quad_third | at least 0.13 | V | 0.2765 | 0.2804 | 0.2522 | extracted | pass |
+
 ## 3 Use
 
 The main job netlists the leaf cells and runs the chain bench at the
@@ -329,9 +396,11 @@ SIGNOFF OPEN on pending items only and doubler and quad SIGNOFF PASS, and
 the spec check of signoff/tripler.toml took 1889 s with 21 of 24 items
 passed, the three open ones pending (vbc_max, bias_line, bias_ptat). The
 model gave flatness 1.24, 0.75 and 1.96 dB and agreement 0.34, 0.23 and
-0.30 dB at tt, slow_cold and fast_hot. Its faults stage had not finished
-when the working session that started it ended, so this revision has no
-recorded CI wall time, and its CI result is the landing's own.
+0.30 dB at tt, slow_cold and fast_hot. The faults check took 2139 s and
+caught 4 of its 6 faults (trap_coil_decimal among them), the two misses
+being the listed trap_coil_short and no_startup_device. The run exited 0
+in 75.5 minutes (4529 s) of wall time on 8 cores, with 359 CPU minutes
+(user and sys from `time`), well over the 30 minute aim.
 
 The startup run was timed again with both drawn cells extracted, and it
 takes 127 s of CPU against the plan's 90 s. The startup and model times
