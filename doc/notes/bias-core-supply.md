@@ -45,10 +45,43 @@ the rebuilt core and the boost together while the bench kept its on-state
 guess (vb at 0.75 V). A guess that follows enlow (vb at 0 and the PMOS
 lines at vdd when en is low) converged, and the attempt's run above used it.
 
+## Attempt 2 (not landed)
+
+Branch core2, commit a6f438c. The mirror went to L = 0.75 um at 3.8 to 1
+with a bank of one Q1 against eight Q2 on a single Q3 diode, which moved
+the loop's crossover from 70 to about 450 MHz. Each start-up kick ends on
+its own comparator against a copy of the core (csense for the core, nsense
+for the NMOS copy, sense against a core-derived sink for the output line),
+a PMOS holds the cascode gate line xref up while the output line is
+pulled, the output reference carries ten units, a start-up PMOS puts about
+a third of ibuf into the input buffer while the outputs rise, and the
+doubler's boost window was shortened (RW 25 um). The wake bench's
+powered-down guess also gained the enable nets, mref, mcopy and the
+output mirror's cascode sources. The note of the attempt and the runs are
+in that branch's doc/notes/bias-core-supply.md.
+
+`signoff run signoff/tripler.toml` of a6f438c (spec stage, doubler and
+quad extracted) met 21 of its 24 items. bias_line was 0.11 to 0.43
+percent, bias_ptat 1.42 to 1.44, wake 1.54 to 1.62 percent, startup 0.68
+to 1.35 percent, pd_current 0.84 to 5.88 uA and power 47.84 mW at tt.
+`signoff run signoff/crossings.toml` gave CG -2.72 dB at slow_hot_low,
+so cg_margin was met at every crossing. Two rows that hold on the landed
+core were lost, so the attempt was not landed.
+
+- power_mismatch: 44.93 to 53.69 mW over the 20 samples (49.13 at worst
+  on the landed core). The kit draws the area of every npn13G2 instance
+  with a sigma of 10 percent, and one Q1 against eight Q2 leaves about
+  3 percent of sigma on the core current, which every block follows. A
+  bank of 36 holds it near 1.1 percent but settled 3.6 ns later at
+  slow_cold on a scratch deck of the bias block alone.
+- startup_slow: the 1 ms ramp of bias_ramp stopped with "timestep too
+  small" in Q1 at 0.78 ms at all three corners, so the row was not
+  measured.
+
 ## Status
 
-Not landed. The rows bias_line and bias_ptat stand in signoff/pending with
-the landed core's figures, and cg_margin at slow_hot_low waits for the
-same core. The next attempt must release the start-up kick before the
-boost window closes at slow_cold, and run wake and startup at every corner
-with the boost in place.
+Not landed after two attempts. The rows bias_line and bias_ptat stand in
+signoff/pending with the landed core's figures, and cg_margin at
+slow_hot_low waits for the same core. A third attempt needs a bank that
+matches like 4 against 32 and still wakes in time, and a bias_ramp run
+that converges on the rebuilt core.
