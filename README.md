@@ -113,9 +113,14 @@ Three project rows are unmet and stand in signoff/pending, all from the
 bias core. The landed core follows the supply and is flat with
 temperature (doc/notes/bias-core-supply.md), so bias_line and bias_ptat
 miss, and cg_margin misses at the slow and hot crossing, where every block
-runs about 27 percent low (doc/notes/bias-flat-at-slow-hot.md). A rebuilt
-core met bias_line and bias_ptat on the bias block alone but overshot
-after en rose at slow_cold, and was not landed. The planted fault
+runs about 27 percent low (doc/notes/bias-flat-at-slow-hot.md). Two
+rebuilt cores were not landed (doc/notes/bias-core-supply.md). The first
+overshot after en rose at slow_cold. The second met bias_line (0.43
+percent at worst), bias_ptat (1.42), wake, startup and cg_margin at every
+crossing (-2.72 dB at slow_hot_low) in `signoff run` of commit a6f438c on
+branch core2, but its bank of one against eight spread the supply power
+over 44.9 to 53.7 mW across the 20 mismatch samples (power_mismatch), and
+the 1 ms ramp of bias_ramp did not converge on it (startup_slow). The planted fault
 trap_coil_short is still not caught by the model's flatness row, and
 trap_coil_decimal now moves the model past its row
 (doc/notes/model-fault-trap.md).
