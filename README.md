@@ -120,8 +120,9 @@ percent at worst), bias_ptat (1.42), wake, startup and cg_margin at every
 crossing (-2.72 dB at slow_hot_low) in `signoff run` of commit a6f438c on
 branch core2, but its bank of one against eight spread the supply power
 over 44.9 to 53.7 mW across the 20 mismatch samples (power_mismatch), and
-the 1 ms ramp of bias_ramp did not converge on it (startup_slow). The planted fault
-trap_coil_short is still not caught by the model's flatness row, and
+the 1 ms ramp of bias_ramp did not converge on it (startup_slow). The
+planted fault trap_coil_short is still not caught by the model's flatness
+row, and
 trap_coil_decimal now moves the model past its row
 (doc/notes/model-fault-trap.md).
 

@@ -48,8 +48,10 @@ lines at vdd when en is low) converged, and the attempt's run above used it.
 ## Attempt 2 (not landed)
 
 Branch core2, commit a6f438c. The mirror went to L = 0.75 um at 3.8 to 1
-with a bank of one Q1 against eight Q2 on a single Q3 diode, which moved
-the loop's crossover from 70 to about 450 MHz. Each start-up kick ends on
+with a bank of one Q1 against eight Q2 on a single Q3 diode. On a scratch
+deck of the bias block alone (not committed), a 5 uA pulse of 1 ns into
+pcore was back within 2 percent after 3.9 to 6.0 ns over the three
+corners. Each start-up kick ends on
 its own comparator against a copy of the core (csense for the core, nsense
 for the NMOS copy, sense against a core-derived sink for the output line),
 a PMOS holds the cascode gate line xref up while the output line is
@@ -57,8 +59,8 @@ pulled, the output reference carries ten units, a start-up PMOS puts about
 a third of ibuf into the input buffer while the outputs rise, and the
 doubler's boost window was shortened (RW 25 um). The wake bench's
 powered-down guess also gained the enable nets, mref, mcopy and the
-output mirror's cascode sources. The note of the attempt and the runs are
-in that branch's doc/notes/bias-core-supply.md.
+output mirror's cascode sources, because its powered-down operating point
+did not converge at tt and fast_hot without them.
 
 `signoff run signoff/tripler.toml` of a6f438c (spec stage, doubler and
 quad extracted) met 21 of its 24 items. bias_line was 0.11 to 0.43
@@ -73,7 +75,7 @@ core were lost, so the attempt was not landed.
   with a sigma of 10 percent, and one Q1 against eight Q2 leaves about
   3 percent of sigma on the core current, which every block follows. A
   bank of 36 holds it near 1.1 percent but settled 3.6 ns later at
-  slow_cold on a scratch deck of the bias block alone.
+  slow_cold on the same scratch deck.
 - startup_slow: the 1 ms ramp of bias_ramp stopped with "timestep too
   small" in Q1 at 0.78 ms at all three corners, so the row was not
   measured.
