@@ -122,8 +122,7 @@ branch core2, but its bank of one against eight spread the supply power
 over 44.9 to 53.7 mW across the 20 mismatch samples (power_mismatch), and
 the 1 ms ramp of bias_ramp did not converge on it (startup_slow). The
 planted fault trap_coil_short is still not caught by the model's flatness
-row, and
-trap_coil_decimal now moves the model past its row
+row, and trap_coil_decimal now moves the model past its row
 (doc/notes/model-fault-trap.md).
 
 The figures below come from `signoff run signoff/tripler.toml` in the CI
