@@ -257,3 +257,14 @@ def test_deck_with_bias_block_carries_on_state_guess():
 def test_deck_without_bias_block_has_no_guess():
     body = [["xout", "qp", "qn", "outp", "outn", "vfo", "iout", "vcc", "0", "on", "outbuf"]]
     assert ".nodeset" not in blocks.deck("t", "h", "n", "p", body, [], ["op"])
+
+
+# ---------------------------------------------------------------- runs side by side
+
+def test_runner_beside_writes_in_its_own_folder(tmp_path):
+    runner = blocks.Runner(tmp_path, "h.spice", "n.spice", blocks.Drive(), ROOT)
+    other = runner.beside("fin_9g00")
+    assert other.folder == tmp_path.resolve() / "fin_9g00"
+    assert other.folder.is_dir()
+    assert other.passives == runner.passives and runner.passives.is_file()
+    assert runner.folder == tmp_path.resolve()

@@ -3,6 +3,7 @@
 # Block simulations that the tripler model is built from
 # ----------------------------------------------------------------------------
 
+import copy
 import math
 import re
 import subprocess
@@ -181,13 +182,24 @@ class Runner:
     """Writes and runs the decks of one model run in one folder."""
 
     def __init__(self, folder, header, netlist, drive, root="."):
-        self.folder = Path(folder)
+        self.folder = Path(folder).resolve()
         self.header = Path(header).resolve()
         self.netlist = Path(netlist).resolve()
         self.drive = drive
         self.root = Path(root)
         self.passives = self.folder / "model_passives.sp"
         self.passives.write_text(passives_text(drive, root))
+
+    def beside(self, name):
+        """A runner in its own subfolder, sharing this one's netlists and passives.
+
+        Runs started side by side each write their decks and data files in
+        their own folder.
+        """
+        other = copy.copy(self)
+        other.folder = self.folder / name
+        other.folder.mkdir(exist_ok=True)
+        return other
 
     def run(self, name, text, data):
         run_deck(self.folder, name, text)

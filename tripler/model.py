@@ -22,6 +22,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -39,6 +40,7 @@ SAME_HZ    = 1e3
 CHAIN_DECK = Path("benches/chain.sp")
 CSV_NAME   = "model.csv"
 SUPPLY_NAME = "supply.csv"
+JOBS       = 4              # ngspice runs side by side, one thread each
 
 
 class ModelError(Exception):
@@ -295,21 +297,28 @@ def label(fin):
     return f"{fin / 1e9:.2f}".replace(".", "g")
 
 
-def run(folder, header, netlist, corner, vdd, drive, grid, root="."):
+def run(folder, header, netlist, corner, vdd, drive, grid, root=".", jobs=JOBS):
     """Model and chain figures of one run, and the rows of its CSV file."""
     folder = Path(folder)
     runner = blocks.Runner(folder, header, netlist, drive, root)
     small = blocks.passives(runner, max(grid))
-    runs = {fin: simulate(runner, fin, small) for fin in grid}
+    centre = min(grid, key=lambda f: abs(f - sum(BAND) / 2))
+    chain_fins = [fin for fin in CHAIN_FINS if any(abs(fin - f) <= SAME_HZ for f in grid)]
+
+    # The block runs of each frequency, the noise run and the chain runs
+    # need nothing of each other, so they run side by side in own folders.
+    with ThreadPoolExecutor(jobs) as pool:
+        block_jobs = {fin: pool.submit(simulate, runner.beside(f"fin_{label(fin)}"), fin, small)
+                      for fin in grid}
+        noise_job = pool.submit(blocks.noise, runner, centre)
+        chain_jobs = {fin: pool.submit(run_chain, runner, fin) for fin in chain_fins}
+        runs = {fin: job.result() for fin, job in block_jobs.items()}
+        densities, contributions = noise_job.result()
+        chain = {fin: job.result() for fin, job in chain_jobs.items()}
+
     model = {fin: t for fin, (t, _) in runs.items()}
     results = {fin: figures(tones(t), drive.available_w) for fin, t in model.items()}
-
-    centre = min(grid, key=lambda f: abs(f - sum(BAND) / 2))
     write_supply(folder / SUPPLY_NAME, runs[centre][1], vdd, centre)
-    densities, contributions = blocks.noise(runner, centre)
-
-    chain = {fin: run_chain(runner, fin) for fin in CHAIN_FINS
-             if any(abs(fin - f) <= SAME_HZ for f in grid)}
 
     cg = {fin: r["cg_db"] for fin, r in results.items()}
     lines = [f"cg_db_{label(fin)} = {value:.3f}" for fin, value in cg.items()]
