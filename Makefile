@@ -63,8 +63,10 @@ picture: $(LAYOUTS)
 	$(PYTHON_EXE) layout/picture.py doc/core_layout.png $(LAYOUTS)
 
 # ---------------------------------------------------------------- runs
+# The chain at tt and 9 GHz. A missed row that signoff/pending lists is
+# named with its reason; only a failed run or an unlisted miss stops make.
 chain: netlists layout
-	signoff sim signoff/tripler.toml chain --corner tt --samples 0 --at fin=9e9
+	python3 -m tripler.typical
 
 startup: netlists layout
 	signoff sim signoff/tripler.toml startup --corner tt --samples 0

@@ -30,3 +30,10 @@ its model.csv is whole.
 The results/ folder holds a small configuration (demo.toml, which includes
 demo.limits.toml) written for the tests of tripler/results.py. The tests
 write their values.csv and report.json files themselves.
+
+typical_missed_pending.txt is the output of `signoff sim signoff/tripler.toml
+chain --corner tt --samples 0 --at fin=9e9` on this design, with its run
+folder renamed to build/. It has one missed row (vbc_max) that
+signoff/pending lists. typical_failed_run.txt is a copy edited by hand: the
+run at 85 C prints ngspice's fault in place of its figures, and vbc_max is
+not measured.
