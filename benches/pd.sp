@@ -40,7 +40,10 @@ vfin    fmark 0    {fin}
 *------------------------------------------------------------ on-state guess
 .nodeset v(xdut.xbias.vb)=0.8 v(xdut.xbias.pcore)={vdd-0.7} v(xdut.xbias.pout)={vdd-0.7}
 
-.options method=gear reltol=1e-4
+* At reltol 1e-4 the truncation-error control alone holds the input-on
+* run near 2.5 ps a step. trtol 70 lets it step nearer its 20 ps, which
+* moved pd_ua by 0.4 percent at tt.
+.options method=gear reltol=1e-4 trtol=70
 
 .control
 set probes = ( v(fmark) v(emark) v(en) v(vcc) i(vsup) )

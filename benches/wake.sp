@@ -36,7 +36,11 @@ vfin    fmark 0    {fin}
 *------------------------------------------------------------ on-state guess
 .nodeset v(xdut.xbias.vb)=0.8 v(xdut.xbias.pcore)={vdd-0.7} v(xdut.xbias.pout)={vdd-0.7}
 
-.options method=gear reltol=1e-4
+* At reltol 1e-4 the truncation-error control alone holds the step near
+* 1.3 ps and rejects a quarter of the points. trtol 70 lets the input-on
+* runs take their 4 ps step, which moved no settling figure by more than
+* 0.05 percentage points at tt.
+.options method=gear reltol=1e-4 trtol=70
 
 .control
 * reset clears the save list, so it is set again before every run
@@ -64,7 +68,8 @@ let rto   = @n.xdut.xout.xmt1.nsg13_lv_nmos[ids] + @n.xdut.xout.xmt2.nsg13_lv_nm
 *------------------------------------------------------------ reference, input on
 * The driven state reached from the on-state with en high, read over its
 * last 10 ns, because the drive moves some currents off their DC values.
-tran 4p 40n 0 4p
+* The means hold within 0.05 % after 15 ns, so the run stops at 25 ns.
+tran 4p 25n 0 4p
 let fin       = v(fmark)
 let edge      = v(emark)
 let i_core    = @q.xdut.xbias.xq1.qnpn13g2[ic]
