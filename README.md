@@ -332,10 +332,15 @@ Configuration signoff/quad.toml:
 
 ## 3 Use
 
-The main job netlists the leaf cells and runs the chain bench at the
-typical corner and 9 GHz, printing its figures:
+The main job netlists the leaf cells, draws the core and runs the chain
+bench at the typical corner and 9 GHz, printing its figures:
 
     make
+
+It names every row that missed with its reason from signoff/pending
+(vbc_max at present) and exits 0. It exits non-zero only when a run fails,
+a row is left unmeasured, or a row misses that signoff/pending does not
+list (tripler/typical.py, tests/test_typical.py).
 
 The other targets are listed below.
 
