@@ -56,6 +56,7 @@ set ref_iout  = "$&ref_iout"
 * Starting with uic instead stopped at the first point at ff, 1.425 V, 85 C.
 reset
 tran 0.5u 1.002m 0 1u
+rusage trantime tranpoints
 let last     = length(time) - 1
 if time[last] < 1.0019m
   echo bias_ramp: transient stopped early

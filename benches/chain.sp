@@ -39,6 +39,7 @@ save v(outp) v(outn) v(vsup) i(vsup) v(fmark) v(vcc)
 
 * window B ends by 9.12 ns at the lowest input frequency
 tran 0.5p 9.3n 0 0.5p
+rusage trantime tranpoints
 
 *------------------------------------------------------------ data
 let vout     = v(outp) - v(outn)

@@ -68,6 +68,7 @@ save v(outp) v(outn) v(xdut.qp) v(xdut.qn) v(xdut.col)
 
 * The run goes on one spacing past the last kick, for its late window.
 tran 1p 16.5n 0 1p
+rusage trantime tranpoints
 
 *------------------------------------------------------------ data
 let out       = v(outp) - v(outn)
@@ -90,6 +91,7 @@ alterparam ikc = 1m
 reset
 save @q.xdut.xbias.xq1.qnpn13g2[ic] i(vmcore)
 tran 5p 30.5n 0 5p
+rusage trantime tranpoints
 let core      = @q.xdut.xbias.xq1.qnpn13g2[ic]
 let kick_core = i(vmcore)
 wrdata quiet_core.dat core kick_core

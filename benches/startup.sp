@@ -66,6 +66,7 @@ let rto   = @n.xdut.xout.xmt1.nsg13_lv_nmos[ids] + @n.xdut.xout.xmt2.nsg13_lv_nm
 * From the on-state the driven means hold within 0.05 % after 15 ns, so the
 * run stops at 25 ns.
 tran 4p 25n 0 4p
+rusage trantime tranpoints
 let fin       = v(fmark)
 let i_core    = @q.xdut.xbias.xq1.qnpn13g2[ic]
 let i_buf     = abs(@n.xdut.xbias.xmp_ibuf.nsg13_hv_pmos[ids])
@@ -86,6 +87,7 @@ alterparam vzero = 0
 reset
 save $probes
 tran 4p 60n 0 4p uic
+rusage trantime tranpoints
 let fin       = v(fmark)
 let i_core    = @q.xdut.xbias.xq1.qnpn13g2[ic]
 let i_buf     = abs(@n.xdut.xbias.xmp_ibuf.nsg13_hv_pmos[ids])
@@ -106,6 +108,7 @@ alterparam ampl = 0
 reset
 save $probes
 tran 20p 60n 0 20p uic
+rusage trantime tranpoints
 let fin       = v(fmark)
 let i_core    = @q.xdut.xbias.xq1.qnpn13g2[ic]
 let i_buf     = abs(@n.xdut.xbias.xmp_ibuf.nsg13_hv_pmos[ids])

@@ -70,6 +70,7 @@ let rto   = @n.xdut.xout.xmt1.nsg13_lv_nmos[ids] + @n.xdut.xout.xmt2.nsg13_lv_nm
 * last 10 ns, because the drive moves some currents off their DC values.
 * The means hold within 0.05 % after 15 ns, so the run stops at 25 ns.
 tran 4p 25n 0 4p
+rusage trantime tranpoints
 let fin       = v(fmark)
 let edge      = v(emark)
 let i_core    = @q.xdut.xbias.xq1.qnpn13g2[ic]
@@ -92,6 +93,7 @@ alterparam enlow = 0.3
 reset
 save $probes
 tran 4p 41n 0 4p
+rusage trantime tranpoints
 let fin       = v(fmark)
 let edge      = v(emark)
 let i_core    = @q.xdut.xbias.xq1.qnpn13g2[ic]
@@ -112,6 +114,7 @@ alterparam ampl = 0
 reset
 save $probes
 tran 20p 41n 0 20p
+rusage trantime tranpoints
 let fin       = v(fmark)
 let edge      = v(emark)
 let i_core    = @q.xdut.xbias.xq1.qnpn13g2[ic]
