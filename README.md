@@ -372,15 +372,55 @@ prints.
 CI (.ci/run) installs make, patch, numpy and pytest, builds the netlists
 and the layout, runs the tests, and then `signoff run` on each
 configuration in signoff/ (tripler, crossings, doubler and quad), with an
-empty HOME. It prints signoff/pending last. The run times against the
-plan's budgets are listed below.
+empty HOME. It prints signoff/pending last.
 
-| Run | Measured | Budget |
-|---|---|---|
-| one chain run (tt, 9 GHz, extracted core), CPU of its run deck alone | 17.8 s | 90 s |
-| one startup run (tt, three transients, doubler and quad extracted), CPU | 127 s | 90 s |
-| one model run (one corner: 15 block runs, the small-signal and noise runs, 3 chain runs), wall | 4.6 min (275 s) | 10 min |
-| whole CI run of a clean clone of 9914301, wall on 8 cores | 19.0 min (1139 s) | 30 min |
+The cost of one run of each bench at tt is listed below, as the CPU time
+that ngspice's rusage gives for its transients (the bench logs print it
+after every transient). The figures were taken on the 8-core CI machine
+while one other design run of up to four ngspice processes shared it, so
+they lie above a run alone. Before is the landed decks of commit 727cf3e,
+after is this revision's.
+
+| Run | Per CI | Before (s) | After (s) | Budget alone (s) |
+|---|---|---|---|---|
+| chain, one frequency (18608 steps of 0.5 ps) | 114 | 46.4 | 46.4 | 12 |
+| startup (driven reference, ramp with input on, ramp with input absent) | 9 | 365 (157, 198, 9.5) | 109 (28.5, 73.1, 7.5) | 50 |
+| wake (driven reference, wake with input on, wake with input absent) | 3 | 268 (145, 118, 5.3) | 135 (46.0, 82.2, 7.4) | 40 |
+| pd (en falling with input on, with input absent, supply ramp) | 6 | 125 (120, 2.5, 2.5) | 63 (58.3, 2.5, 2.5) | 20 |
+| model, one corner, wall | 6 | 13 min under CI load, blocks in series | 4.4 min (716 s of CPU), blocks side by side | 120 s of CPU |
+
+Three changes made the difference, and none removed a row, corner,
+sample, frequency or fault. At reltol 1e-4 gear's truncation-error
+control held the input-on transients near 1.3 ps and rejected a quarter
+of their points, so startup, wake and pd now set trtol = 70 and step near
+their own 4 ps and 20 ps. The driven reference of startup and wake stops
+at 25 ns, because from the on-state its means hold within 0.05 percent
+after 15 ns. The model runs its five frequencies' block decks, its noise
+run and its three chain runs side by side in folders of their own, four
+ngspice processes at a time, one thread each. The chain was not changed,
+because its 0.5 ps step leaves no rejected point and every shorter window
+tried moved the nominal HRR2 near 95 dBc by 1 to 3 dB of numerical noise.
+
+The figures of the changed benches before and after are listed below
+(`signoff sim signoff/tripler.toml startup wake --corner
+slow_cold,fast_hot` on commit 727cf3e, and the same with pd on this
+revision, tt from single runs of each, extracted core).
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| startup settle_pct (%), before / after | 1.211 / 1.211 | 2.261 / 2.261 | 0.856 / 0.855 |
+| wake settle_pct (%), before / after | 0.971 / 0.971 | 4.338 / 4.338 | 0.307 / 0.302 |
+| pd pd_ua (uA), before / after | 0.8742 / 0.8707 | 0.9857 / 0.992 | 5.868 / 5.8305 |
+| model flatness and agreement (dB), before / after | 1.241, 0.343 / 1.241, 0.343 | | |
+
+The largest move of a settling figure is 0.04 percentage points (wake's
+input-on figure at slow_cold) and of a current 0.64 percent (pd at
+fast_hot), inside the 0.2 points and 1 percent that the comparison allows.
+The before figures at slow_cold and fast_hot for pd and the model's are
+those of the CI run of commit 0d1886d, whose circuit is that of 727cf3e.
+The chain at 46 s alone is about four times its budget, and with 114 chain
+runs a CI run needs about 87 CPU minutes for the chain alone, over the 60
+that the whole CI may take. The 30 minute aim is therefore not met.
 
 The pd and wake benches, the core kick of the quiet bench, the mismatch
 row power_mismatch and the slow and hot crossing were added after the
