@@ -492,11 +492,14 @@ commit 9682fd2 (wake, start-up, pd) and f53612a (bias_dc).
        that at -20 C (bias_dc at the three corners). The Q2 bank's
        collectors sit 0.18 to 0.27 V below their bases.
      - serious
-     - Not mended in this revision. A rebuilt core with Q1 and the Q2 bank
-       on a matched PMOS mirror gave 0.29 to 0.68 percent and 1.41 on the
-       bias block alone, but overshot after en rose at slow_cold and was
-       not landed (doc/notes/bias-core-supply.md, attempt 1).
-     - rows bias_line and bias_ptat at every corner, pending.
+     - Not mended. Three rebuilt cores met both rows (0.11 to 2.47
+       percent and 1.41 to 1.42), and each lost a row that the landed core
+       holds: wake and start-up at slow_cold (attempt 1), power_mismatch
+       and startup_slow (attempt 2), and wake at slow_cold, 43.4 percent
+       (attempt 3, commit cf34f81 under the tag bias-core-attempt-3). None
+       was landed (doc/notes/bias-core-supply.md).
+     - rows bias_line and bias_ptat at every corner, pending as out of
+       reach after three recorded attempts.
    * - 33
      - After en rose the doubler's replica reached 95 percent of its
        current only 25.8 ns after the edge at tt (wake 100, 100 and
@@ -567,3 +570,59 @@ commit 9682fd2 (wake, start-up, pd) and f53612a (bias_dc).
        operating point of wake then needed its guess to follow en, which
        the attempt's note records.
      - the benches at every corner, once the core lands.
+
+9 Findings on the cost of CI
+============================
+
+The clean-clone CI run was timed stage by stage and each bench at tt was
+timed on its own. The findings, their fixes and their cover are listed in
+the following table. Figures before the fix come from commit 727cf3e and
+after it from commit 93fafb6, with the doubler and quad extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 41
+     - CI took 4046 s on 8 cores against its 30 minute aim. The model ran
+       its 15 block transients, noise run and 3 chain runs in series, and
+       the fault aimed at it ran three corners one after another. At
+       reltol 1e-4 the truncation-error control held the input-on
+       transients of startup, wake and pd near 1.3 to 2.5 ps and
+       rejected a quarter of their points (startup at tt: 46937 points
+       for 40 ns at a 4 ps step).
+     - serious
+     - The model runs its independent decks side by side in folders of
+       their own (4.4 minutes a corner). startup, wake and pd set
+       trtol = 70 and take their own steps, and the driven reference
+       ends at 25 ns. startup falls from 365 to 109 s of CPU at tt, wake
+       from 268 to 135 s and pd from 125 to 63 s. The chain (46 s, 114
+       runs) is unchanged, so the 30 minute aim is still missed and
+       stands in signoff/pending (ci_wall_time).
+     - README section 5, cost table; CI wall time.
+   * - 42
+     - ``make`` in a clean clone with an empty HOME stopped with an error
+       after the chain run, because ``signoff sim`` exits 1 on vbc_max,
+       a row pending as out of reach.
+     - moderate
+     - tripler/typical.py runs the chain, names every missed row with its
+       reason from signoff/pending and fails only on a failed run, an
+       unmeasured row or a miss that the list does not hold. ``make`` on
+       a clean clone with an empty HOME and PYTHON_EXE unset exits 0.
+     - tests/test_typical.py (a listed miss, an unlisted miss, a failed
+       run, a cut output).
+   * - 43
+     - A speed-up judged at tt only could move the tight figures at other
+       corners, such as wake at slow_cold (4.34 percent).
+     - serious
+     - startup, wake and pd were compared at tt, slow_cold and fast_hot
+       before and after. The largest moves are 0.04 percentage points
+       (wake with input on, slow_cold) and 0.64 percent (pd_ua,
+       fast_hot). The whole-CI comparison of spec/values.csv has no
+       before run of 727cf3e and is not made.
+     - README section 5, before and after table.
