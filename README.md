@@ -113,14 +113,18 @@ Three project rows are unmet and stand in signoff/pending, all from the
 bias core. The landed core follows the supply and is flat with
 temperature (doc/notes/bias-core-supply.md), so bias_line and bias_ptat
 miss, and cg_margin misses at the slow and hot crossing, where every block
-runs about 27 percent low (doc/notes/bias-flat-at-slow-hot.md). Two
-rebuilt cores were not landed (doc/notes/bias-core-supply.md). The first
-overshot after en rose at slow_cold. The second met bias_line (0.43
-percent at worst), bias_ptat (1.42), wake, startup and cg_margin at every
-crossing (-2.72 dB at slow_hot_low) in `signoff run` of commit a6f438c on
-branch core2, but its bank of one against eight spread the supply power
-over 44.9 to 53.7 mW across the 20 mismatch samples (power_mismatch), and
-the 1 ms ramp of bias_ramp did not converge on it (startup_slow). The
+runs about 27 percent low (doc/notes/bias-flat-at-slow-hot.md). Three
+rebuilt cores met bias_line and bias_ptat and were not landed, because
+each lost a row that the landed core holds. The first overshot after en
+rose at slow_cold. The second spread the supply power over 44.9 to
+53.7 mW across the 20 mismatch samples (power_mismatch), and the 1 ms
+ramp of bias_ramp did not converge on it (startup_slow). The third
+(commit cf34f81, tag bias-core-attempt-3) gave bias_line 2.23 to 2.47
+percent, bias_ptat 1.41, power_mismatch 47.89 mW at worst and CG -3.19 dB
+at slow_hot_low and 9.5 GHz, but its core needs about 17 ns to wake at
+slow_cold, where wake read 43.4 percent (`signoff sim
+signoff/tripler.toml wake --corner slow_cold`). bias_line and bias_ptat
+therefore stand as out of reach after three recorded attempts. The
 planted fault trap_coil_short is still not caught by the model's flatness
 row, and trap_coil_decimal now moves the model past its row
 (doc/notes/model-fault-trap.md).
