@@ -544,8 +544,9 @@ commit 9682fd2 (wake, start-up, pd) and f53612a (bias_dc).
      - serious
      - Both are corners of signoff/crossings.toml (slow_cold_high and
        sf_cold_low), and ``make crossings`` runs startup and wake at every
-       crossing corner. Start-up there is 3.17 and 2.38 percent. The
-       crossings record was not rerun in this revision.
+       crossing corner. In the crossings record of commit 93fafb6
+       start-up there is 3.17 and 2.38 percent and wake 1.14 and 2.62
+       percent (doc/crossings.rst).
      - rows of signoff/crossings.toml at both corners; ``make crossings``.
    * - 38
      - A core held against the supply would raise the typical current by
