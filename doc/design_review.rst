@@ -603,8 +603,9 @@ after it from commit 93fafb6, with the doubler and quad extracted.
        trtol = 70 and take their own steps, and the driven reference
        ends at 25 ns. startup falls from 365 to 109 s of CPU at tt, wake
        from 268 to 135 s and pd from 125 to 63 s. The chain (46 s, 114
-       runs) is unchanged, so the 30 minute aim is still missed and
-       stands in signoff/pending (ci_wall_time).
+       runs) is unchanged. The clean-clone CI run of commit 97ebb95 took
+       2756 s against 4529 s for commit 0d1886d, so the 30 minute aim is
+       still missed and stands in signoff/pending (ci_wall_time).
      - README section 5, cost table; CI wall time.
    * - 42
      - ``make`` in a clean clone with an empty HOME stopped with an error
@@ -624,6 +625,9 @@ after it from commit 93fafb6, with the doubler and quad extracted.
      - startup, wake and pd were compared at tt, slow_cold and fast_hot
        before and after. The largest moves are 0.04 percentage points
        (wake with input on, slow_cold) and 0.64 percent (pd_ua,
-       fast_hot). The whole-CI comparison of spec/values.csv has no
-       before run of 727cf3e and is not made.
-     - README section 5, before and after table.
+       fast_hot). Of the 156 worst values per row and corner of the CI
+       run of 0d1886d, 6 moved in the CI run of 97ebb95, by at most
+       0.64 percent (pd_current) and 0.005 percentage points (startup,
+       wake). That run's spec/values.csv, sample by sample, is kept in
+       doc/records/ci-97ebb95/.
+     - README section 5, before and after tables.

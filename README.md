@@ -41,16 +41,14 @@ The top cell's ports are listed below.
 | vcc | supply | 1.5 V +/- 5 percent |
 | gnd | supply | ground |
 
-The block has two modes, set by en. The figures below come from runs of
-commit 9682fd2 with the doubler and quad extracted (chain at tt and 9 GHz,
-`signoff sim signoff/tripler.toml chain --corner tt`; pd at tt, slow_cold
-and fast_hot, `signoff sim signoff/tripler.toml pd`), except the mismatch
-spread, which is from commit 4ff4ede.
+The block has two modes, set by en. The figures below come from the
+clean-clone CI run of commit 97ebb95 (section 5), with the doubler and
+quad extracted.
 
 | Mode | en | Supply | Rows that hold |
 |---|---|---|---|
-| run | high | 47.5 mW at tt, 9 GHz (45.8 to 49.0 mW over 20 mismatch samples) | every row of the specification and of the project |
-| power-down | low | 0.87 uA at tt, 0.99 uA at slow_cold, 5.87 uA at fast_hot | pd_current (at most 10 uA); wake (at most 5 % from 20 ns after en rises) |
+| run | high | 47.49 mW at tt, 9 GHz (46.68 to 49.13 mW over 20 mismatch samples) | every row of the specification and of the project but vbc_max, bias_line and bias_ptat, which stand in signoff/pending |
+| power-down | low | 0.87 uA at tt, 0.99 uA at slow_cold, 5.83 uA at fast_hot | pd_current (at most 10 uA); wake (at most 5 % from 20 ns after en rises) |
 
 With en low the bias block holds its PTAT core off (its PMOS gates pulled
 to vcc, the start-up disabled) and pulls every block mirror's gate to gnd,
@@ -83,31 +81,32 @@ the quad are drawn by one Magic Tcl script.
 
 ### 2.0 This revision
 
-The doubler's bias now wakes with the core, and the bias block gained its
-own DC bench. The table below gives the figures of this revision that were
-run, with the run that made each. Every chain figure is from the doubler
-and quad extracted, with the bias, input buffer and output buffer as
-schematics. `make results` prints every row's worst value at every corner
-from the last sign-off run, and section 2.3 gives it for this revision's
-CI run.
-The fuller per-corner tables after this section come from the earlier
-sign-off run of commit fd25509 and predate these changes.
+This revision makes the startup, wake, pd and model benches cheaper
+(section 5), gives the main job a verdict that reads signoff/pending, and
+records a third rebuilt bias core that was not landed. The circuit is that
+of commit 9682fd2. The table below gives the figures of this revision,
+from the clean-clone CI run of commit 97ebb95 unless the row names another
+run. Every chain figure is from the doubler and quad extracted, with the
+bias, input buffer and output buffer as schematics. Section 2.3 gives
+every row at every corner from the same CI run.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| CG, tt, 8.5 / 9.0 / 9.5 GHz (dB) | at least -6, and -4.5 (cg_margin) | -0.22 / 0.98 / 1.11 | `signoff sim signoff/tripler.toml chain --corner tt`, commit fe760d0 (9 GHz repeated at 9682fd2: 0.98) |
-| HRR1 / HRR2, tt, worst of the band (dBc) | at least 30 / 25, and 40 (hrr2_balance) | 39.2 / 85.7 | same run |
-| Supply power, tt, 9 GHz (mW) | at most 50 | 47.49 | `signoff sim signoff/tripler.toml chain --corner tt --at fin=9e9`, commit 9682fd2 |
-| Supply power over 20 mismatch samples, tt, 9 GHz (mW) | at most 50 (power_mismatch) | 45.76 to 49.05 | `signoff sim signoff/tripler.toml chain --corner tt --samples 20 --at fin=9e9`, commit 4ff4ede |
-| HRR1 over the same samples, worst (dBc) | at least 26 | 42.3 | same run |
-| Supply current with en low, tt / slow_cold / fast_hot (uA) | at most 10 (pd_current) | 0.87 / 0.99 / 5.87 | `signoff sim signoff/tripler.toml pd`, commit 9682fd2 |
-| Bias-current error from 20 ns after en rises, tt / slow_cold / fast_hot (%) | at most 5 (wake) | 0.97 / 4.34 / 0.31 | `signoff sim signoff/tripler.toml wake`, commit 9682fd2 |
-| Bias-current error from 20 ns after a 10 ns supply ramp, tt / slow_cold / fast_hot (%) | at most 5, and 2.5 (startup_margin) | 1.21 / 2.26 / 0.86 | `signoff sim signoff/tripler.toml startup`, commit 9682fd2 |
-| The same at ss, 1.575 V, -20 C and sf, 1.425 V, -20 C, wcs passives (%) | at most 5 | 3.17 / 2.38 | startup on a scratch configuration with those corners, commit 9682fd2 |
-| Bias outputs' move over 1.425 to 1.575 V, tt / slow_cold / fast_hot (%) | at most 3 (bias_line) | 20.1 / 16.8 / 21.6, unmet | `signoff sim signoff/tripler.toml bias_dc`, schematic, commit f53612a |
+| CG, tt, 8.5 / 9.0 / 9.5 GHz (dB) | at least -6, and -4.5 (cg_margin) | -0.22 / 0.98 / 1.11 | CI run of 97ebb95 |
+| HRR1 / HRR2, tt, worst of the band (dBc) | at least 30 / 25, and 40 (hrr2_balance) | 39.22 / 85.64 | same run |
+| Supply power, tt, 9 GHz (mW) | at most 50 | 47.49 | same run |
+| Supply power over 20 mismatch samples, tt, 9 GHz (mW) | at most 50 (power_mismatch) | 46.68 to 49.13 | same run |
+| HRR1 / HRR2 over the same samples, worst (dBc) | at least 26 / 25 | 37.95 / 33.18 | same run |
+| Supply current with en low, tt / slow_cold / fast_hot (uA) | at most 10 (pd_current) | 0.87 / 0.99 / 5.83 | same run |
+| Bias-current error from 20 ns after en rises, tt / slow_cold / fast_hot (%) | at most 5 (wake) | 0.97 / 4.34 / 0.30 | same run |
+| Bias-current error from 20 ns after a 10 ns supply ramp, tt / slow_cold / fast_hot (%) | at most 5, and 2.5 (startup_margin) | 1.21 / 2.26 / 0.86 | same run |
+| The same at ss, 1.575 V, -20 C and sf, 1.425 V, -20 C, wcs passives (%) | at most 5 | 3.17 / 2.38 | `make crossings` of commit 93fafb6 (doc/crossings.rst) |
+| Wake at the same two corners (%) | at most 5 | 1.14 / 2.62 | same run |
+| Bias outputs' move over 1.425 to 1.575 V, tt / slow_cold / fast_hot (%) | at most 3 (bias_line) | 20.15 / 16.82 / 21.62, unmet | CI run of 97ebb95 (bias_dc, schematic) |
 | Core current at 85 C over -20 C, tt / slow_cold / fast_hot | at least 1.25 (bias_ptat) | 0.99 / 0.98 / 1.00, unmet | same run |
-| CG at slow_hot_low, worst (dB) | at least -4.5 (cg_margin) | -5.39 at 9.5 GHz, unmet | `signoff run signoff/crossings.toml` in a CI run of commit 337ee5e |
-| Model flatness with trap_coil_decimal planted, tt (dB) | over 4 to be caught | 15.96 (1.24 clean) | `signoff sim signoff/tripler.toml model --corner tt` on a patched copy, commit 0808f2a |
+| CG at slow_hot_low, worst (dB) | at least -4.5 (cg_margin) | -5.39 at 9.5 GHz, unmet | same run (signoff/crossings.toml) |
+| Model flatness, tt / slow_cold / fast_hot (dB) | at most 4 | 1.24 / 0.75 / 1.96 | same run (model, block runs on the extracted core) |
+| Model flatness with trap_coil_decimal planted | over 4 to be caught | caught at every corner (15.96 dB at tt on commit 0808f2a) | faults check of the same run |
 
 Three project rows are unmet and stand in signoff/pending, all from the
 bias core. The landed core follows the supply and is flat with
@@ -129,45 +128,13 @@ planted fault trap_coil_short is still not caught by the model's flatness
 row, and trap_coil_decimal now moves the model past its row
 (doc/notes/model-fault-trap.md).
 
-The figures below come from `signoff run signoff/tripler.toml` in the CI
-run (.ci/run on a clean clone) of commit fd25509, which the CI run of
-commit 9914301 repeated with every figure equal. Its chain, start-up and
-quiet figures equal those of commit 3484a84, because the circuit has not
-changed since. The doubler and the quad are
-simulated as extracted from their layouts (capacitance only), and the
-bias, input buffer and output buffer as schematics with estimated wire
-loads between the blocks. signoff's own table marks every row "on the
-schematic", because three of the five cells have no layout. The rows that
-the specification sets on the schematic (start-up, power and the mismatch
-run) are run on the extracted core too, which is the harsher case. Each
-chain entry is the worst over 8.5, 9.0 and 9.5 GHz input at 0 dBm.
-
-| Figure | Limit | tt | slow_cold | fast_hot | Source |
-|---|---|---|---|---|---|
-| Conversion gain (dB) | at least -6 | -1.24 | -3.46 | -0.49 | extracted |
-| HRR1 (dBc) | at least 30 | 40.96 | 38.58 | 34.61 | extracted |
-| HRR1, worst of 20 mismatch samples (dBc) | at least 26 | 34.64 | | | extracted |
-| HRR1, stretch (dBc) | at least 36 | 40.96 | | | extracted |
-| HRR2 (dBc) | at least 25 | 39.62 | 36.20 | 40.39 | extracted |
-| Bias-current error from 30 ns after a 10 ns ramp (%) | at most 5 | 0.76 | 0.94 | 0.77 | extracted |
-| Supply power, 9 GHz (mW) | at most 50 | 47.08 | | | extracted |
-| Gain flatness, 8.5 to 9.5 GHz (dB) | at most 4 | 1.88 | 1.96 | 3.12 | model (block runs, extracted core) |
-| Model CG against the chain's (dB) | at most 1.5 | 0.32 | 0.19 | 0.24 | model and extracted |
-| Additive noise floor near 3f, estimate (dBc/Hz) | none | -150.7 | -149.6 | -151.2 | model |
-| 3f over every other output tone (dB) | at least 10 | 26.11 | 30.97 | 21.07 | extracted |
-| Largest VCE, -20 and 85 C (V) | at most 1.6 | 1.524 | 1.434 | 1.571 | extracted |
-| Largest forward B-C, -20 and 85 C (V) | at most 0.3 | 0.572 | 0.446 | 0.663 | extracted, unmet |
-| Ringing decay after kicks, idle (dB) | at least 40 | 90.0 | 88.2 | 90.3 | extracted |
-| Bias output error after a 1 ms ramp (%) | at most 5 | 0.0002 | 0.0002 | 0.0002 | schematic (bias alone) |
-| Window-to-window move (dB) | at most 0.2 | 0.012 | 0.007 | 0.015 | extracted |
-
 The corners are tt (1.5 V, 27 C), slow_cold (ss, 1.425 V, -20 C,
 worst-case passives and HBT) and fast_hot (ff, 1.575 V, 85 C, best-case
 passives and HBT). The rows of VCE and forward B-C are also run at -20 and
 85 C at every process corner. The largest forward B-C voltage misses its
-row of 0.3 V on the output pair, the doubler pair and the bias core's
-mirror after three recorded attempts (doc/notes/forward-bc-bias.md), and stands in
-signoff/pending with its best figure.
+row of 0.3 V on the output pair and the doubler pair after three recorded
+attempts (doc/notes/forward-bc-bias.md), and stands in signoff/pending
+with its best figure.
 
 The same benches at the crossings of supply, temperature and process
 (fast and hot at low supply, fast and cold at high supply, and the
@@ -186,13 +153,13 @@ GDS that `make layout` writes (doubler left, quad right).
 ![drawn core](doc/core_layout.png)
 
 The drawn cells and their figures from `signoff run
-signoff/doubler.toml` and `signoff run signoff/quad.toml` of commit
-3484a84 (extracted layouts) are listed below.
+signoff/doubler.toml` and `signoff run signoff/quad.toml` in the CI run of
+commit 97ebb95 (extracted layouts) are listed below.
 
 | Cell | Area (um2) | Wiring (fF) | Block row | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| doubler | 4275 | 57.3 | 2f current into the primary, at least 2.7 mA peak | 6.95 | 5.73 | 7.76 |
-| quad | 5221 | 123.2 | 3f at the collectors, at least 0.13 V peak | 0.265 | 0.267 | 0.235 |
+| doubler | 4275 | 57.3 | 2f current into the primary, at least 2.7 mA peak | 6.93 | 5.75 | 7.59 |
+| quad | 5221 | 134.8 | 3f at the collectors, at least 0.13 V peak | 0.277 | 0.280 | 0.252 |
 
 The quad's four transistors sit in one row in the order Q1 Q3 Q4 Q2, so
 that each emitter pair has its centroid on the axis, and its collector
@@ -225,14 +192,14 @@ No value is fitted to a chain run, and no passive value is typed in the
 model. The transformer, coils and trap come from spice/, so a slip there
 moves the model and the chain alike. The model bench runs the chain
 itself at 8.5, 9.0 and 9.5 GHz at the same corner for its comparison. Its
-figures from the CI run of commit fd25509 are listed below (CG in dB,
+figures from the CI run of commit 97ebb95 are listed below (CG in dB,
 model against chain, HRR as the worst over the band).
 
 | Corner | 8.5 GHz | 9.0 GHz | 9.5 GHz | HRR1, model / chain (dBc) | HRR2, model / chain (dBc) |
 |---|---|---|---|---|---|
-| tt | -0.92 / -1.24 | 0.82 / 0.62 | 0.43 / 0.31 | 40.97 / 40.96 | 38.99 / 39.62 |
-| slow_cold | -2.44 / -2.63 | -1.54 / -1.63 | -3.50 / -3.46 | 38.32 / 38.58 | 35.47 / 36.20 |
-| fast_hot | -0.27 / -0.49 | 1.99 / 1.80 | 2.85 / 2.61 | 34.48 / 34.61 | 39.13 / 40.39 |
+| tt | 0.13 / -0.22 | 1.21 / 0.98 | 1.22 / 1.11 | 39.14 / 39.22 | 87.11 / 85.64 |
+| slow_cold | -1.73 / -1.96 | -0.98 / -1.10 | -1.58 / -1.58 | 37.11 / 37.44 | 79.69 / 79.08 |
+| fast_hot | 0.65 / 0.35 | 2.08 / 1.83 | 2.60 / 2.42 | 35.10 / 34.81 | 87.97 / 87.72 |
 
 The noise floor is an estimate, because ngspice has no periodic noise
 analysis and its devices are silent in transient. Three .noise runs at the
@@ -240,7 +207,7 @@ operating point give the output section's noise at 3f, the doubler's noise
 current into the primary near 2f (across a noiseless sense resistor) and
 the noise at the doubler's input near f, and each is referred to the load
 through the model's gains at 9 GHz. At tt they give -152.6, -158.5 and
--158.0 dBc/Hz, -150.7 dBc/Hz in all. The rppd resistors make 6.8 percent of
+-158.0 dBc/Hz, -150.7 dBc/Hz in all. The rppd resistors make 6.7 percent of
 the output section's noise, which the bench checks is above zero.
 
 The supply current of each block under drive at tt and 9 GHz, read at its
@@ -251,12 +218,12 @@ other blocks' mirrors.
 
 | Block | Current (mA) | Power (mW) |
 |---|---|---|
-| bias | 0.99 | 1.49 |
-| inbuf | 6.53 | 9.79 |
-| doubler | 4.71 | 7.06 |
-| quad | 4.22 | 6.32 |
-| outbuf | 15.21 | 22.82 |
-| total | 31.65 | 47.48 |
+| bias | 1.26 | 1.88 |
+| inbuf | 6.52 | 9.78 |
+| doubler | 4.72 | 7.08 |
+| quad | 4.22 | 6.33 |
+| outbuf | 15.23 | 22.85 |
+| total | 31.94 | 47.91 |
 
 The model over 8.0 to 10.0 GHz and -6 to +6 dBm, with chain points, is
 recorded in doc/records/sweep.csv (`make sweep`), and HRR1 and HRR2
@@ -267,10 +234,10 @@ command and commit that made it, and keeps failed runs. Over the sweep's
 doc/records/README.md sums up both records. The datasheet, with its
 curves, is doc/datasheet.rst.
 
-### 2.3 Every row, CI run of 0d1886d
+### 2.3 Every row, CI run of 97ebb95
 
 The tables below were printed by `make results` from the build folder of
-the clean-clone CI run of commit 0d1886d (section 5). Each cell is the
+the clean-clone CI run of commit 97ebb95 (section 5). Each cell is the
 worst value of the row at that corner over its frequencies, temperatures
 and mismatch samples. signoff's netlist column reads "schematic" for every
 chain row, because the bias, input buffer and output buffer have no
@@ -289,7 +256,7 @@ Configuration signoff/tripler.toml:
 | hrr1_stretch | at least 36 | dBc | 39.22 |  |  | schematic | not judged (stretch) |
 | hrr2 | at least 25 | dBc | 85.64 | 79.08 | 87.72 | schematic | pass |
 | flatness | at most 4 | dB | 1.241 | 0.746 | 1.958 | model | pass |
-| startup | at most 5 | % | 1.211 | 2.261 | 0.856 | schematic | pass |
+| startup | at most 5 | % | 1.211 | 2.261 | 0.855 | schematic | pass |
 | power | at most 50 | mW | 47.49 |  |  | schematic | pass |
 | model_agreement | at most 1.5 | dB | 0.343 | 0.233 | 0.297 | model | pass |
 | noise_floor | none | dBc/Hz | -150.7 | -149.6 | -151.2 | model | not judged (stretch) |
@@ -301,12 +268,12 @@ Configuration signoff/tripler.toml:
 | hrr2_mismatch | at least 25 | dBc | 33.18 |  |  | schematic | pass |
 | window | at most 0.2 | dB | 0.012 | 0.007 | 0.019 | schematic | pass |
 | quiet | at least 40 | dB | 85.51 | 86.34 | 84.91 | schematic | pass |
-| startup_margin | at most 2.5 | % | 1.211 | 2.261 | 0.856 | schematic | pass |
+| startup_margin | at most 2.5 | % | 1.211 | 2.261 | 0.855 | schematic | pass |
 | startup_slow | at most 5 | % | 0.0002333 | 0.0002084 | 0.0002346 | schematic | pass |
 | bias_line | at most 3 | % | 20.15 | 16.82 | 21.62 | schematic | fail |
 | bias_ptat | at least 1.25 |  | 0.9905 | 0.982 | 0.9966 | schematic | fail |
-| pd_current | at most 10 | uA | 0.8742 | 0.9857 | 5.868 | schematic | pass |
-| wake | at most 5 | % | 0.971 | 4.338 | 0.307 | schematic | pass |
+| pd_current | at most 10 | uA | 0.8707 | 0.992 | 5.83 | schematic | pass |
+| wake | at most 5 | % | 0.971 | 4.338 | 0.302 | schematic | pass |
 
 Configuration signoff/crossings.toml:
 
@@ -426,39 +393,28 @@ The chain at 46 s alone is about four times its budget, and with 114 chain
 runs a CI run needs about 87 CPU minutes for the chain alone, over the 60
 that the whole CI may take. The 30 minute aim is therefore not met.
 
-The pd and wake benches, the core kick of the quiet bench, the mismatch
-row power_mismatch and the slow and hot crossing were added after the
-wall time above was measured. A clean-clone CI run of commit 3a0533f
-took 73.5 minutes (4409 s) on 8 cores, well over the 30 minute aim. The
-planted faults took 2562 s of it and the rows of signoff/tripler.toml
-1395 s. That run failed only on the fault secondary_in_phase, which
-main_tt no longer caught and which is now aimed at spec:cg. The clean-clone
-CI run of commit 07e00af passed (exit 0) in 75.8 minutes (4547 s), with
-tripler and crossings SIGNOFF OPEN on pending items only and doubler and
-quad SIGNOFF PASS. The faults took 2704 s of it.
+The whole CI runs before and after compare as follows. The table below
+gives the clean-clone CI runs (.ci/run, empty HOME, PYTHON_EXE unset, 8
+cores, CPU as user and sys from `time`).
 
-This revision adds the bias_dc rows, startup_margin, hrr2_mismatch, two
-crossing corners and the fault trap_coil_decimal, which reruns the model
-at three corners. The clean-clone CI run of commit f53612a (empty HOME,
-PYTHON_EXE unset) ended crossings SIGNOFF OPEN on pending items only and
-doubler and quad SIGNOFF PASS. In signoff/tripler.toml its spec check took
-1359 s and measured every row but flatness and model_agreement, whose
-output-buffer block run lost its operating point at tt and slow_cold
-(doc/notes/model-op-boost.md). That run was stopped in its faults stage
-and is not a pass. The CI run of the mended commit 0d1886d ended crossings
-SIGNOFF OPEN on pending items only and doubler and quad SIGNOFF PASS, and
-the spec check of signoff/tripler.toml took 1889 s with 21 of 24 items
-passed, the three open ones pending (vbc_max, bias_line, bias_ptat). The
-model gave flatness 1.24, 0.75 and 1.96 dB and agreement 0.34, 0.23 and
-0.30 dB at tt, slow_cold and fast_hot. The faults check took 2139 s and
-caught 4 of its 6 faults (trap_coil_decimal among them), the two misses
-being the listed trap_coil_short and no_startup_device. The run exited 0
-in 75.5 minutes (4529 s) of wall time on 8 cores, with 359 CPU minutes
-(user and sys from `time`), well over the 30 minute aim.
+| Commit | Wall | CPU | tripler spec check | tripler faults check | Verdicts |
+|---|---|---|---|---|---|
+| 0d1886d, before | 75.5 min (4529 s) | 359 min | 1889 s, 21 of 24 | 2139 s, 4 of 6 caught | exit 0; tripler and crossings SIGNOFF OPEN on pending items, doubler and quad SIGNOFF PASS |
+| 97ebb95, after | 45.9 min (2756 s) | 329 min | 1415 s, 21 of 24 | 892 s, 4 of 6 caught | the same |
 
-The startup run was timed again with both drawn cells extracted, and it
-takes 127 s of CPU against the plan's 90 s. The startup and model times
-were measured while a three-core record run shared the machine.
+In both runs the three open spec items are vbc_max, bias_line and
+bias_ptat, and the two faults not caught are the listed trap_coil_short
+and no_startup_device. The CI run of 0d1886d kept only the worst value
+of each row at each corner (section 2.3 of that commit). Of those 156
+cells over the four configurations, 6 moved in the CI run of 97ebb95:
+pd_current at tt, slow_cold and fast_hot (0.8742 to 0.8707, 0.9857 to
+0.992 and 5.868 to 5.83 uA), startup and startup_margin at fast_hot
+(0.856 to 0.855 percent) and wake at fast_hot (0.307 to 0.302 percent).
+Every other cell is equal. spec/values.csv of every configuration of the
+run of 97ebb95, sample by sample, is kept in doc/records/ci-97ebb95/ for
+the next comparison. The wall time is still 1.5 times the 30 minute aim,
+which stands in signoff/pending (ci_wall_time). Most of the CPU left is
+the 114 chain runs.
 
 The planted faults are listed below. Each is a patch applied to a copy of
 the project and rebuilt there.
