@@ -350,7 +350,7 @@ that ngspice's rusage gives for its transients (the bench logs print it
 after every transient). The figures were taken on the 8-core CI machine
 while one other design run of up to four ngspice processes shared it, so
 they lie above a run alone. Before is the landed decks of commit 727cf3e,
-after is this revision's.
+after is that of commit 93fafb6.
 
 | Run | Per CI | Before (s) | After (s) | Budget alone (s) |
 |---|---|---|---|---|
