@@ -106,7 +106,7 @@ every row at every corner from the same CI run.
 | Core current at 85 C over -20 C, tt / slow_cold / fast_hot | at least 1.25 (bias_ptat) | 0.99 / 0.98 / 1.00, unmet | same run |
 | CG at slow_hot_low, worst (dB) | at least -4.5 (cg_margin) | -5.39 at 9.5 GHz, unmet | same run (signoff/crossings.toml) |
 | Model flatness, tt / slow_cold / fast_hot (dB) | at most 4 | 1.24 / 0.75 / 1.96 | same run (model, block runs on the extracted core) |
-| Model flatness with trap_coil_decimal planted | over 4 to be caught | caught at every corner (15.96 dB at tt on commit 0808f2a) | faults check of the same run |
+| Model flatness with trap_coil_decimal planted | over 4 to be caught | caught at every corner, 11.26 to 15.96 dB (15.96 at tt) | faults check of the same run |
 
 Three project rows are unmet and stand in signoff/pending, all from the
 bias core. The landed core follows the supply and is flat with
