@@ -401,6 +401,7 @@ cores, CPU as user and sys from `time`).
 |---|---|---|---|---|---|
 | 0d1886d, before | 75.5 min (4529 s) | 359 min | 1889 s, 21 of 24 | 2139 s, 4 of 6 caught | exit 0; tripler and crossings SIGNOFF OPEN on pending items, doubler and quad SIGNOFF PASS |
 | 97ebb95, after | 45.9 min (2756 s) | 329 min | 1415 s, 21 of 24 | 892 s, 4 of 6 caught | the same |
+| d9a1845, documents changed only | 41.6 min (2497 s) | 295 min | 1170 s, 21 of 24 | 963 s, 4 of 6 caught | the same, with spec/values.csv of every configuration equal to that of 97ebb95 |
 
 In both runs the three open spec items are vbc_max, bias_line and
 bias_ptat, and the two faults not caught are the listed trap_coil_short
