@@ -31,6 +31,16 @@ def test_wildcard_pending_key_covers_the_row():
     assert code == 0 and lines == ["row vbc_max missed, pending: any"]
 
 
+def test_key_without_item_covers_every_row_of_the_check():
+    assert typical.judge(MISSED, 1, {"tripler:spec": "every row"}) == (
+        ["row vbc_max missed, pending: every row"], 0)
+    assert typical.judge(MISSED, 1, {"tripler:faults": "other check"})[1] == 1
+
+
+def test_only_star_is_special_in_a_key():
+    assert typical.judge(MISSED, 1, {"tripler:spec:vbc_ma?": "not a wildcard"})[1] == 1
+
+
 def test_failed_run_fails_even_with_its_row_pending():
     lines, code = typical.judge(BROKEN, 1, PENDING)
     assert code == 1

@@ -6,8 +6,9 @@
 import re
 import subprocess
 import sys
-from fnmatch import fnmatchcase
 from pathlib import Path
+
+from tripler.chain_post import NUMBER
 
 CONFIG  = "signoff/tripler.toml"
 PENDING = Path("signoff/pending")
@@ -15,7 +16,7 @@ COMMAND = ["signoff", "sim", CONFIG, "chain", "--corner", "tt", "--samples", "0"
 NAME    = "tripler"
 ROW     = re.compile(r"row (\S+), (met|measured|missed|not measured)\b")
 RUN     = re.compile(r"chain (\S.*?): (.*)$")
-FIGURE  = re.compile(r"\w+=[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+FIGURE  = re.compile(rf"\w+={NUMBER.pattern}")
 CLOSING = "Not a sign-off."
 
 
@@ -30,12 +31,19 @@ def read_pending(text):
     return entries
 
 
+def matches(pattern, name):
+    """Only * is special in a pending key, as signoff reads it."""
+    return re.fullmatch(".*".join(map(re.escape, pattern.split("*"))), name) is not None
+
+
 def reason_for(row, pending):
-    """The pending reason that covers spec row ROW of the tripler, or None."""
+    """The pending reason that covers spec row ROW of the tripler, or None.
+
+    A key NAME:spec with no item covers every row of the check.
+    """
     for key, reason in pending.items():
-        parts = key.split(":")
-        if len(parts) == 3 and fnmatchcase(NAME, parts[0]) and parts[1] == "spec" \
-                and fnmatchcase(row, parts[2]):
+        name, check, item = (key.split(":", 2) + ["", ""])[:3]
+        if check == "spec" and matches(name, NAME) and matches(item or "*", row):
             return reason
     return None
 
