@@ -41,8 +41,9 @@ vfin    fmark 0    {fin}
 .nodeset v(xdut.xbias.vb)=0.8 v(xdut.xbias.pcore)={vdd-0.7} v(xdut.xbias.pout)={vdd-0.7}
 
 * At reltol 1e-4 the truncation-error control alone holds the input-on
-* run near 2.5 ps a step. trtol 70 lets it step nearer its 20 ps, which
-* moved pd_ua by 0.4 percent at tt.
+* run near 2.5 ps a step. trtol 70 loosens that control only, and the
+* steps grow to about 7 ps at tt, which moved pd_ua by at most 0.64
+* percent at tt, slow_cold and fast_hot.
 .options method=gear reltol=1e-4 trtol=70
 
 .control

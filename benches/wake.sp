@@ -36,10 +36,11 @@ vfin    fmark 0    {fin}
 *------------------------------------------------------------ on-state guess
 .nodeset v(xdut.xbias.vb)=0.8 v(xdut.xbias.pcore)={vdd-0.7} v(xdut.xbias.pout)={vdd-0.7}
 
-* At reltol 1e-4 the truncation-error control alone holds the step near
-* 1.3 ps and rejects a quarter of the points. trtol 70 lets the input-on
-* runs take their 4 ps step, which moved no settling figure by more than
-* 0.05 percentage points at tt.
+* At reltol 1e-4 the truncation-error control alone holds the input-on
+* runs near 1.2 ps a step and rejects a quarter of the points. trtol 70
+* loosens that control only, and the steps grow to about 2.5 ps at tt
+* (startup), which moved no settling figure by more than 0.05 percentage
+* points at tt, slow_cold or fast_hot.
 .options method=gear reltol=1e-4 trtol=70
 
 .control

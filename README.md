@@ -362,15 +362,17 @@ after is that of commit 93fafb6.
 
 Three changes made the difference, and none removed a row, corner,
 sample, frequency or fault. At reltol 1e-4 gear's truncation-error
-control held the input-on transients near 1.3 ps and rejected a quarter
-of their points, so startup, wake and pd now set trtol = 70 and step near
-their own 4 ps and 20 ps. The driven reference of startup and wake stops
+control held the input-on transients near 1.2 to 2.5 ps and rejected up
+to a quarter of their points, so startup, wake and pd now set trtol = 70,
+which loosens that control only (steps of about 2.5 ps in startup and
+7 ps in pd at tt, against their 4 ps and 20 ps limits). The driven reference of startup and wake stops
 at 25 ns, because from the on-state its means hold within 0.05 percent
 after 15 ns. The model runs its five frequencies' block decks, its noise
 run and its three chain runs side by side in folders of their own, four
 ngspice processes at a time, one thread each. The chain was not changed,
-because its 0.5 ps step leaves no rejected point and every shorter window
-tried moved the nominal HRR2 near 95 dBc by 1 to 3 dB of numerical noise.
+because its 0.5 ps step leaves no rejected point, and moving its first
+window from 5 ns to 2, 3 or 4 ns, tried on the data of one chain run at
+tt, moved the nominal HRR2 near 95 dBc by 1 to 11 dB of numerical noise.
 
 The figures of the changed benches before and after are listed below
 (`signoff sim signoff/tripler.toml startup wake --corner
@@ -389,9 +391,10 @@ input-on figure at slow_cold) and of a current 0.64 percent (pd at
 fast_hot), inside the 0.2 points and 1 percent that the comparison allows.
 The before figures at slow_cold and fast_hot for pd and the model's are
 those of the CI run of commit 0d1886d, whose circuit is that of 727cf3e.
-The chain at 46 s alone is about four times its budget, and with 114 chain
-runs a CI run needs about 87 CPU minutes for the chain alone, over the 60
-that the whole CI may take. The 30 minute aim is therefore not met.
+The chain at 46 s, measured under the same shared load, is about four
+times its budget of 12 s alone, and with 114 chain runs a CI run needs
+about 87 CPU minutes for the chain at that rate, over the 60 that the
+whole CI may take. The 30 minute aim is therefore not met.
 
 The whole CI runs before and after compare as follows. The table below
 gives the clean-clone CI runs (.ci/run, empty HOME, PYTHON_EXE unset, 8
@@ -403,7 +406,7 @@ cores, CPU as user and sys from `time`).
 | 97ebb95, after | 45.9 min (2756 s) | 329 min | 1415 s, 21 of 24 | 892 s, 4 of 6 caught | the same |
 | d9a1845, documents changed only | 41.6 min (2497 s) | 295 min | 1170 s, 21 of 24 | 963 s, 4 of 6 caught | the same, with spec/values.csv of every configuration equal to that of 97ebb95 |
 
-In both runs the three open spec items are vbc_max, bias_line and
+In every run the three open spec items are vbc_max, bias_line and
 bias_ptat, and the two faults not caught are the listed trap_coil_short
 and no_startup_device. The CI run of 0d1886d kept only the worst value
 of each row at each corner (section 2.3 of that commit). Of those 156
