@@ -405,8 +405,11 @@ cores, CPU as user and sys from `time`).
 | 0d1886d, before | 75.5 min (4529 s) | 359 min | 1889 s, 21 of 24 | 2139 s, 4 of 6 caught | exit 0; tripler and crossings SIGNOFF OPEN on pending items, doubler and quad SIGNOFF PASS |
 | 97ebb95, after | 45.9 min (2756 s) | 329 min | 1415 s, 21 of 24 | 892 s, 4 of 6 caught | the same |
 | d9a1845, documents changed only | 41.6 min (2497 s) | 295 min | 1170 s, 21 of 24 | 963 s, 4 of 6 caught | the same, with spec/values.csv of every configuration equal to that of 97ebb95 |
+| af9475e, comments, typical.py and pending changed | 56.3 min (3380 s) | 405 min | 1681 s, 21 of 24 | 1236 s, 4 of 6 caught | the same, with spec/values.csv of every configuration equal to that of 97ebb95 |
 
-In every run the three open spec items are vbc_max, bias_line and
+The same work took 41.6 to 56.3 minutes and 295 to 405 CPU minutes over
+the last three runs, so one run's wall time on this machine varies by a
+third with the machine's own load. In every run the three open spec items are vbc_max, bias_line and
 bias_ptat, and the two faults not caught are the listed trap_coil_short
 and no_startup_device. The CI run of 0d1886d kept only the worst value
 of each row at each corner (section 2.3 of that commit). Of those 156
