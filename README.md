@@ -409,7 +409,7 @@ cores, CPU as user and sys from `time`).
 
 The same work took 41.6 to 56.3 minutes and 295 to 405 CPU minutes over
 the last three runs, so one run's wall time on this machine varies by a
-third with the machine's own load. In every run the three open spec items are vbc_max, bias_line and
+third between runs of the same work. In every run the three open spec items are vbc_max, bias_line and
 bias_ptat, and the two faults not caught are the listed trap_coil_short
 and no_startup_device. The CI run of 0d1886d kept only the worst value
 of each row at each corner (section 2.3 of that commit). Of those 156
