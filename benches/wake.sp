@@ -46,9 +46,11 @@ vfin    fmark 0    {fin}
 .control
 * reset clears the save list, so it is set again before every run
 set probes = ( v(fmark) v(emark) @q.xdut.xbias.xq1.qnpn13g2[ic] @n.xdut.xbias.xmp_ibuf.nsg13_hv_pmos[ids] @n.xdut.xbias.xmp_idbl.nsg13_hv_pmos[ids] @n.xdut.xbias.xmp_iquad.nsg13_hv_pmos[ids] @n.xdut.xbias.xmp_iout.nsg13_hv_pmos[ids] @n.xdut.xin.xmsp.nsg13_lv_nmos[ids] @n.xdut.xin.xmsn.nsg13_lv_nmos[ids] @q.xdut.xdbl.xqr.qnpn13g2[ic] @q.xdut.xdbl.xq1.qnpn13g2[ic] @q.xdut.xdbl.xq2.qnpn13g2[ic] i(l.xdut.xxfmr.ls1) i(l.xdut.xxfmr.ls2) @n.xdut.xout.xmt1.nsg13_lv_nmos[ids] @n.xdut.xout.xmt2.nsg13_lv_nmos[ids] )
+* terminals of every sg13_lv device, for the rating figure of lv_post
+set lvnodes = ( v(vcc) v(xdut.xbias.pcore) v(xdut.xbias.p3) v(xdut.xbias.nref) v(xdut.xbias.ncopy) v(xdut.ibuf) v(xdut.lop) v(xdut.lon) v(xdut.iquad) v(xdut.ct) v(xdut.iout) v(xdut.xout.e1) v(xdut.xout.e2) )
 set wr_singlescale
 set wr_vecnames
-save $probes
+save $probes $lvnodes
 
 *------------------------------------------------------------ reference
 * The operating point with en high, as in the startup bench. The quad's
@@ -92,7 +94,7 @@ rusage trantime tranpoints
 * powered-down state, so no time is spent dwelling there.
 alterparam enlow = 0.3
 reset
-save $probes
+save $probes $lvnodes
 tran 4p 41n 0 4p
 rusage trantime tranpoints
 let fin       = v(fmark)
@@ -108,12 +110,13 @@ let i_replica = @q.xdut.xdbl.xqr.qnpn13g2[ic]
 let i_tailq   = (i(l.xdut.xxfmr.ls1) - i(l.xdut.xxfmr.ls2))
 let i_tailo   = @n.xdut.xout.xmt1.nsg13_lv_nmos[ids] + @n.xdut.xout.xmt2.nsg13_lv_nmos[ids]
 wrdata wake_on.dat fin edge i_core i_buf i_dbl i_quad i_out i_sinkp i_sinkn i_replica i_tailq i_tailo
+wrdata wake_lv_on.dat $lvnodes
 rusage trantime tranpoints
 
 *------------------------------------------------------------ wake, input absent
 alterparam ampl = 0
 reset
-save $probes
+save $probes $lvnodes
 tran 20p 41n 0 20p
 rusage trantime tranpoints
 let fin       = v(fmark)
@@ -141,6 +144,7 @@ let ref_pair    = 0*time + op1.rpair
 let ref_tailq   = 0*time + op1.rtq
 let ref_tailo   = 0*time + op1.rto
 wrdata wake_off.dat fin edge i_core ref_core i_buf ref_buf i_dbl ref_dbl i_quad ref_quad i_out ref_out i_sinkp ref_sinkp i_sinkn ref_sinkn i_replica ref_replica i_pair ref_pair i_tailq ref_tailq i_tailo ref_tailo
+wrdata wake_lv_off.dat $lvnodes
 rusage trantime tranpoints
 .endc
 .end

@@ -44,3 +44,22 @@ lines[60] = lines[60].replace("1.0000000000e-04", "1.0000000000e-0x", 1)
 (OUT / "wake_garbled.dat").write_text("\n".join(lines) + "\n")
 
 wrdata.write(OUT / "wake_short.dat", wake, WAKE_NAMES, rows=slice(0, 1))
+
+# ---------------------------------------------------------------- wake, lv terminals
+LV_NAMES = ["time", "v(vcc)", "v(xdut.xbias.pcore)", "v(xdut.xbias.p3)", "v(xdut.xbias.nref)",
+            "v(xdut.xbias.ncopy)", "v(xdut.ibuf)", "v(xdut.lop)", "v(xdut.lon)", "v(xdut.iquad)",
+            "v(xdut.ct)", "v(xdut.iout)", "v(xdut.xout.e1)", "v(xdut.xout.e2)"]
+LV_LEVELS = [VDD, VDD - 0.7, 0.6, 0.55, 0.9, 0.57, 0.8, 0.8, 0.6, 0.3, 0.6, 0.4, 0.4]
+
+lv = [t] + [np.full_like(t, level) for level in LV_LEVELS]
+
+wrdata.write(OUT / "wake_lv_garbled.dat", lv, LV_NAMES)
+lines = (OUT / "wake_lv_garbled.dat").read_text().splitlines()
+lines[40] = lines[40].replace("9.0000000000e-01", "9.0000000000e-O1", 1)
+(OUT / "wake_lv_garbled.dat").write_text("\n".join(lines) + "\n")
+
+wrdata.write(OUT / "wake_lv_short.dat", lv, LV_NAMES, rows=slice(0, 1))
+
+no_ncopy = [column for name, column in zip(LV_NAMES, lv) if name != "v(xdut.xbias.ncopy)"]
+wrdata.write(OUT / "wake_lv_no_ncopy.dat", no_ncopy,
+             [name for name in LV_NAMES if name != "v(xdut.xbias.ncopy)"])

@@ -6,7 +6,7 @@ import numpy as np
 
 
 def write(path, cols, names, rows=None):
-    lines = [" " + "".join(n.ljust(18) for n in names).rstrip() + " "]
+    lines = [" " + "".join((n + " ").ljust(18) for n in names).rstrip() + " "]
     data = np.column_stack(cols)
     if rows is not None:
         data = data[rows]
