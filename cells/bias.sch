@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 180 -400 0 0 {name=l6 lab=pcore}
 C {devices/lab_pin.sym} 220 -370 0 1 {name=l7 lab=p3}
 C {devices/lab_pin.sym} 220 -400 0 1 {name=l8 lab=vcc}
 T {five units of MP1, about 66 uA into the NMOS copy,
-worst 1.0 V (p3 is held at vcc when off)} 160 -340 0 0 0.2 0.2 {}
+worst 1.02 V (p3 is held at vcc when off)} 160 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -400 0 0 {name=MS3
 l=0.45u
 w=20u
@@ -179,7 +179,7 @@ C {devices/lab_pin.sym} 480 -100 0 0 {name=l52 lab=nref}
 C {devices/lab_pin.sym} 520 -70 0 1 {name=l53 lab=gnd}
 C {devices/lab_pin.sym} 520 -100 0 1 {name=l54 lab=gnd}
 T {copy diode, long channel for
-0.6 percent against MN_copy, worst 1.1 V} 460 -40 0 0 0.2 0.2 {}
+0.6 percent against MN_copy, worst 1.04 V} 460 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 0 0 {name=MN_copy
 l=3.2u
 w=4.8u
@@ -195,7 +195,7 @@ C {devices/lab_pin.sym} 780 -100 0 0 {name=l56 lab=nref}
 C {devices/lab_pin.sym} 820 -70 0 1 {name=l57 lab=gnd}
 C {devices/lab_pin.sym} 820 -100 0 1 {name=l58 lab=gnd}
 T {1.5 times MN_ref, 100 uA into MP_ref,
-worst 1.1 V behind MS_copy} 760 -40 0 0 0.2 0.2 {}
+worst 1.04 V (VGS, ss, 1.575 V, 85 C)} 760 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 150 0 0 {name=MS_copy
 l=0.45u
 w=8u
@@ -212,6 +212,11 @@ C {devices/lab_pin.sym} 820 180 0 1 {name=l61 lab=ncopy}
 C {devices/lab_pin.sym} 820 150 0 1 {name=l62 lab=gnd}
 T {run switch, keeps vcc off MN_copy
 when powered down} 760 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 150 0 0 {name=C_copy model=cap_cmim spiceprefix=X m=1 w=10u l=10u}
+C {devices/lab_pin.sym} 1100 120 0 0 {name=l1060 lab=ncopy}
+C {devices/lab_pin.sym} 1100 180 0 0 {name=l1061 lab=gnd}
+T {0.15 pF, holds ncopy at the level that MS_copy
+leaves as it turns on, until MN_copy conducts} 1140 130 0 0 0.2 0.2 {}
 T {output mirror} 1000 -480 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -400 0 0 {name=MP_ref
 l=0.7u
@@ -773,6 +778,23 @@ C {devices/lab_pin.sym} 3920 280 0 1 {name=l1019 lab=idbl}
 C {devices/lab_pin.sym} 3920 250 0 1 {name=l1020 lab=vcc}
 T {boost into idbl, 250 uA (3.4 idbl) at slow_cold,
 480 uA at fast_hot; 0.1 nA when off, fast_hot} 3860 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4200 250 0 0 {name=MB_ibuf
+l=0.45u
+w=14u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=4.2p ad=4.2p ps=28.6u pd=28.6u
+}
+C {devices/lab_pin.sym} 4220 220 0 1 {name=l1062 lab=vcc}
+C {devices/lab_pin.sym} 4180 250 0 0 {name=l1063 lab=boostb}
+C {devices/lab_pin.sym} 4220 280 0 1 {name=l1064 lab=ibuf}
+C {devices/lab_pin.sym} 4220 250 0 1 {name=l1065 lab=vcc}
+T {boost into ibuf, 260 uA at slow_cold to 490 uA
+at fast_hot, so that the input buffer's sinks
+hold lop and lon as the doubler's bases rise} 4160 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2300 550 0 0 {name=RW
 w=0.5u
 l=40u

@@ -52,7 +52,8 @@ C {devices/lab_pin.sym} 540 370 0 1 {name=l21 sig_type=std_logic lab=ep}
 C {devices/lab_pin.sym} 500 400 0 0 {name=l22 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 540 430 0 1 {name=l23 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 540 400 0 1 {name=l24 sig_type=std_logic lab=gnd}
-T {15x for a 3 mA sink, worst 0.95 V} 580 355 0 0 0.2 0.2 {}
+T {15x for a 3 mA sink, worst 1.15 V powered down
+and at wake, input driven (ss, 1.575 V, 85 C)} 580 355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 400 0 0 {name=Msn model=sg13_lv_nmos spiceprefix=X ng=18 m=1 w=90u l=0.25u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=15p ad=13.5p ps=106u pd=95.4u}
 C {devices/lab_pin.sym} 1060 370 0 1 {name=l25 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1020 400 0 0 {name=l26 sig_type=std_logic lab=ibias}

@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 20 770 0 1 {name=l33 sig_type=std_logic lab=e1}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l34 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l35 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l36 sig_type=std_logic lab=gnd}
-T {21x, so the tail stays above 10 mA at slow_cold, worst 1.07 V (powered down, fast_hot)} 60 755 0 0 0.2 0.2 {}
+T {21x, so the tail stays above 10 mA at slow_cold, worst 1.21 V at wake (ss, 1.575 V, -20 C)} 60 755 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 800 0 0 {name=Mt2 model=sg13_lv_nmos spiceprefix=X ng=30 m=1 w=150u l=0.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=24p ad=22.5p ps=169.6u pd=159u}
 C {devices/lab_pin.sym} 540 770 0 1 {name=l37 sig_type=std_logic lab=e2}
 C {devices/lab_pin.sym} 500 800 0 0 {name=l38 sig_type=std_logic lab=ibias}

@@ -112,7 +112,8 @@ C {devices/lab_pin.sym} 1060 970 0 1 {name=l47 sig_type=std_logic lab=ct}
 C {devices/lab_pin.sym} 1020 1000 0 0 {name=l48 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1060 1030 0 1 {name=l49 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1060 1000 0 1 {name=l50 sig_type=std_logic lab=gnd}
-T {20x for a 4 mA tail, worst 0.6 V running and 1.1 V powered down} 1100 955 0 0 0.2 0.2 {}
+T {20x for a 4 mA tail, worst 0.6 V running and 1.15 V powered down
+(ss, 1.575 V, 85 C)} 1100 955 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 1200 0 0 {name=Ms model=sg13_hv_nmos spiceprefix=X ng=8 m=1 w=40u l=0.45u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=9.1p ad=7.6p ps=53.6u pd=43.0u}
 C {devices/lab_pin.sym} 540 1170 0 1 {name=l55 sig_type=std_logic lab=xs}
 C {devices/lab_pin.sym} 500 1200 0 0 {name=l56 sig_type=std_logic lab=on}

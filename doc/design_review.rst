@@ -631,3 +631,27 @@ after it from commit 93fafb6, with the doubler and quad extracted.
        wake). That run's spec/values.csv, sample by sample, is kept in
        doc/records/ci-97ebb95/.
      - README section 5, before and after tables.
+
+10 Findings on device ratings and the documents
+===============================================
+
+The terminal voltages of the sg13_lv devices were read over the wake
+runs, and the README and datasheet were read against the landed circuit.
+The findings, their fixes and their cover are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 44
+     - At wake MN_copy reached 1.47 V and the input sinks 1.31 V (fast_hot).
+     - serious
+     - C_copy holds ncopy; MB_ibuf boosts ibuf in the wake window.
+       1.10 V at fast_hot.
+     - lv_rating row on the wake bench; doc/notes/lv-wake-overvoltage.md.

@@ -61,7 +61,12 @@ on en of 2 ns. When en rises, a timed window of about 7 to 13 ns (an rppd
 and MIM RC ended by an sg13_hv threshold) lets a 14 um sg13_hv PMOS drive
 about 3.5 times idbl into the doubler's bias line. The replica, both base
 feeds and the coupling capacitors then settle with the core instead of
-about 15 ns after it (doc/notes/wake-doubler.md).
+about 15 ns after it (doc/notes/wake-doubler.md). A second such PMOS
+drives about 1.9 times ibuf into the input buffer's bias line in the same
+window, so that the sinks hold the followers' emitters as the doubler's
+bases rise, and a 0.15 pF MIM holds the bias block's NMOS copy node down
+until its device conducts. Every sg13_lv device then stays under 1.3 V
+while the block wakes (lv_rating, doc/notes/lv-wake-overvoltage.md).
 
 The blocks are listed below. Leaf cells are xschem schematics, the top
 level and the passive models are hand-written SPICE, and the doubler and
@@ -69,7 +74,7 @@ the quad are drawn by one Magic Tcl script.
 
 | Cell | Source | Layout | Contents |
 |---|---|---|---|
-| bias | cells/bias.sch | none | delta-VBE PTAT core (npn13G2, 1:8, Q1 at 9.5 times the Q2 bank's current), PMOS and NMOS copies to an sg13_hv output mirror, start-up, enable buffer, power-down holds, timed boost of idbl at wake |
+| bias | cells/bias.sch | none | delta-VBE PTAT core (npn13G2, 1:8, Q1 at 9.5 times the Q2 bank's current), PMOS and NMOS copies to an sg13_hv output mirror, start-up, enable buffer, power-down holds, timed boost of idbl and ibuf at wake |
 | inbuf | cells/inbuf.sch | none | MIM coupling, 50 ohm rppd terminations, emitter followers and sinks |
 | doubler | cells/doubler.sch | layout/core.tcl | push-push pair, replica bias, primary feed and tuning |
 | quad | cells/quad.sch | layout/core.tcl | double-balanced quad, switched base bias, tank and trap capacitors split in halves with opposite bottom plates, tail |
