@@ -654,4 +654,11 @@ table.
      - serious
      - C_copy holds ncopy; MB_ibuf boosts ibuf in the wake window.
        1.10 V at fast_hot.
-     - lv_rating row on the wake bench; doc/notes/lv-wake-overvoltage.md.
+     - lv_rating on the wake bench; doc/notes/lv-wake-overvoltage.md.
+   * - 45
+     - The documents called the bias PTAT, gave old crossing figures, a
+       short misses table, an unqualified vce_max and a sub-nanosecond
+       wake.
+     - moderate
+     - Texts follow the landed circuit.
+     - README section 1; datasheet sections 1, 3.2, 4.1, 8, 9.1.

@@ -28,7 +28,7 @@ band. A degenerated output buffer drives the load.
                                                                          | qp,qn: load, f trap
                                                      outbuf inp,inn <----+
                                                      outbuf outp,outn --> 100 ohm
- bias --> ibuf, idbl, iquad, iout (PTAT, into each block's own mirror)
+ bias --> ibuf, idbl, iquad, iout (into each block's own mirror)
 ```
 
 The top cell's ports are listed below.
@@ -50,23 +50,22 @@ quad extracted.
 | run | high | 47.49 mW at tt, 9 GHz (46.68 to 49.13 mW over 20 mismatch samples) | every row of the specification and of the project but vbc_max, bias_line and bias_ptat, which stand in signoff/pending |
 | power-down | low | 0.87 uA at tt, 0.99 uA at slow_cold, 5.83 uA at fast_hot | pd_current (at most 10 uA); wake (at most 5 % from 20 ns after en rises) |
 
-With en low the bias block holds its PTAT core off (its PMOS gates pulled
-to vcc, the start-up disabled) and pulls every block mirror's gate to gnd,
+With en low the bias block holds its core off (its PMOS gates pulled to
+vcc, the start-up disabled) and pulls every block mirror's gate to gnd,
 and sg13_hv switches open the quad's and the output buffer's base strings.
 The 50 ohm input terminations stay, so the source sees the same load in
 both modes. The inverters that buffer en are sg13_hv. The first one has a
-short pull-down (1/1 um), so that the block wakes within a nanosecond of
-en rising, and a weak, long pull-up (0.3/2 um), which filters a low pulse
-on en of 2 ns. When en rises, a timed window of about 7 to 13 ns (an rppd
-and MIM RC ended by an sg13_hv threshold) lets a 14 um sg13_hv PMOS drive
-about 3.5 times idbl into the doubler's bias line. The replica, both base
-feeds and the coupling capacitors then settle with the core instead of
-about 15 ns after it (doc/notes/wake-doubler.md). A second such PMOS
-drives about 1.9 times ibuf into the input buffer's bias line in the same
-window, so that the sinks hold the followers' emitters as the doubler's
-bases rise, and a 0.15 pF MIM holds the bias block's NMOS copy node down
-until its device conducts. Every sg13_lv device then stays under 1.3 V
-while the block wakes (lv_rating, doc/notes/lv-wake-overvoltage.md).
+short pull-down (1/1 um) and a weak, long pull-up (0.3/2 um), which
+filters a low pulse on en of 2 ns. When en rises, a timed window of about
+7 to 13 ns (an rppd and MIM RC ended by an sg13_hv threshold) lets a 14 um
+sg13_hv PMOS drive about 3.5 times idbl into the doubler's bias line. The
+replica, both base feeds and the coupling capacitors then settle with the
+core instead of about 15 ns after it (doc/notes/wake-doubler.md). A second
+such PMOS drives about 1.9 times ibuf into the input buffer's bias line in
+the same window, so that the sinks hold the followers' emitters as the
+doubler's bases rise, and a 0.15 pF MIM holds the bias block's NMOS copy
+node down until its device conducts. Every sg13_lv device then stays under
+1.3 V while the block wakes (lv_rating, doc/notes/lv-wake-overvoltage.md).
 
 The blocks are listed below. Leaf cells are xschem schematics, the top
 level and the passive models are hand-written SPICE, and the doubler and
@@ -74,7 +73,7 @@ the quad are drawn by one Magic Tcl script.
 
 | Cell | Source | Layout | Contents |
 |---|---|---|---|
-| bias | cells/bias.sch | none | delta-VBE PTAT core (npn13G2, 1:8, Q1 at 9.5 times the Q2 bank's current), PMOS and NMOS copies to an sg13_hv output mirror, start-up, enable buffer, power-down holds, timed boost of idbl and ibuf at wake |
+| bias | cells/bias.sch | none | delta-VBE core (npn13G2, 1:8, Q1 at 9.5 times the Q2 bank's current) whose current is flat with temperature and follows the supply, PMOS and NMOS copies to an sg13_hv output mirror, start-up, enable buffer, power-down holds, timed boost of idbl and ibuf at wake |
 | inbuf | cells/inbuf.sch | none | MIM coupling, 50 ohm rppd terminations, emitter followers and sinks |
 | doubler | cells/doubler.sch | layout/core.tcl | push-push pair, replica bias, primary feed and tuning |
 | quad | cells/quad.sch | layout/core.tcl | double-balanced quad, switched base bias, tank and trap capacitors split in halves with opposite bottom plates, tail |
