@@ -4,10 +4,9 @@
 # ----------------------------------------------------------------------------
 
 import math
-import os
 import shutil
-import subprocess
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +18,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 # Put the project root on the path so a bare pytest finds the package
 sys.path.insert(0, str(ROOT))
 
+from postrun import run_module
 from tripler import chain_post
 from tripler.chain_post import PostError
 
@@ -259,10 +259,7 @@ def test_check_rejects(tmp_path, rows, message):
 
 # ---------------------------------------------------------------- end to end
 
-def run_post(folder, *args):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "-m", "tripler.chain_post", *args],
-                          cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
+run_post = partial(run_module, "tripler.chain_post")
 
 
 def staged(tmp_path, case):

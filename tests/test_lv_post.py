@@ -3,10 +3,9 @@
 # sg13_lv terminal voltages at wake and their error exits
 # ----------------------------------------------------------------------------
 
-import os
 import re
-import subprocess
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +16,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 sys.path.insert(0, str(ROOT))
 
+from postrun import run_module
 from tripler import lv_post
 from tripler.chain_post import PostError
 
@@ -168,10 +168,7 @@ def test_missing_column_fails(tmp_path):
         lv_post.post(tmp_path)
 
 
-def run_post(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=str(ROOT))
-    return subprocess.run([sys.executable, "-m", "tripler.lv_post"], cwd=ROOT,
-                          env=env, capture_output=True, text=True)
+run_post = partial(run_module, "tripler.lv_post")
 
 
 @pytest.mark.parametrize("case", ["wake_lv_garbled", "wake_lv_short", "wake_lv_no_ncopy"])

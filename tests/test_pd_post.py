@@ -3,9 +3,8 @@
 # Powered-down supply current and its error exits
 # ----------------------------------------------------------------------------
 
-import os
-import subprocess
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +15,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 sys.path.insert(0, str(ROOT))
 
+from postrun import run_module
 from tripler import pd_post
 from tripler.chain_post import PostError
 
@@ -135,10 +135,7 @@ def test_missing_edge_column_fails(tmp_path):
 
 # ---------------------------------------------------------------- command line
 
-def run_post(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=str(ROOT))
-    return subprocess.run([sys.executable, "-m", "tripler.pd_post"], cwd=ROOT,
-                          env=env, capture_output=True, text=True)
+run_post = partial(run_module, "tripler.pd_post")
 
 
 @pytest.mark.parametrize("case", ["pd_garbled", "pd_truncated_midline", "pd_short"])

@@ -4,10 +4,9 @@
 # ----------------------------------------------------------------------------
 
 import math
-import os
 import shutil
-import subprocess
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -18,6 +17,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 sys.path.insert(0, str(ROOT))
 
+from postrun import run_module
 from tripler import quiet_post
 from tripler.chain_post import PostError
 
@@ -239,10 +239,7 @@ def test_run_ending_early_fails(tmp_path):
 
 # ---------------------------------------------------------------- end to end
 
-def run_post(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "-m", "tripler.quiet_post"],
-                          cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
+run_post = partial(run_module, "tripler.quiet_post")
 
 
 def test_good_run(tmp_path):

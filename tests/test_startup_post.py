@@ -3,9 +3,8 @@
 # Start-up settling figure and its error exits
 # ----------------------------------------------------------------------------
 
-import os
-import subprocess
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +15,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 sys.path.insert(0, str(ROOT))
 
+from postrun import run_module
 from tripler import startup_post
 from tripler.chain_post import PostError
 
@@ -188,10 +188,7 @@ def test_on_run_without_its_driven_reference_fails(tmp_path):
         startup_post.post(tmp_path)
 
 
-def run_post(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=str(ROOT))
-    return subprocess.run([sys.executable, "-m", "tripler.startup_post"], cwd=ROOT,
-                          env=env, capture_output=True, text=True)
+run_post = partial(run_module, "tripler.startup_post")
 
 
 @pytest.mark.parametrize("case", ["startup_garbled", "startup_short"])

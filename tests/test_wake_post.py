@@ -3,9 +3,8 @@
 # Settling figure after en rises and its error exits
 # ----------------------------------------------------------------------------
 
-import os
-import subprocess
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +15,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 sys.path.insert(0, str(ROOT))
 
+from postrun import run_module
 from tripler import wake_post
 from tripler.chain_post import PostError
 
@@ -199,10 +199,7 @@ def test_reference_without_current_fails(tmp_path):
         wake_post.post(tmp_path)
 
 
-def run_post(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=str(ROOT))
-    return subprocess.run([sys.executable, "-m", "tripler.wake_post"], cwd=ROOT,
-                          env=env, capture_output=True, text=True)
+run_post = partial(run_module, "tripler.wake_post")
 
 
 @pytest.mark.parametrize("case", ["wake_garbled", "wake_short"])

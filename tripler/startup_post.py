@@ -114,17 +114,18 @@ def settle(columns, refs, path, start=SETTLED_S):
     return worst, errors
 
 
-def post(folder):
-    """Report lines for the ramp runs in folder."""
-    folder = Path(folder)
-    driven = read_table(folder / DRIVEN_REF, ("time", "fin"))
-    on = read_table(folder / ON_RUN, ("time", "fin"))
-    off = read_table(folder / OFF_RUN, ("time", "fin"))
+def settle_lines(folder, files, settle_run, columns=("time", "fin")):
+    """Report lines of a driven reference, an input-on and an input-absent
+    run, the files named in that order, each judged by settle_run."""
+    driven_ref, on_run, off_run = files
+    driven = read_table(folder / driven_ref, ("time", "fin"))
+    on = read_table(folder / on_run, columns)
+    off = read_table(folder / off_run, columns)
 
-    worst_on, errors_on = settle(on, driven_references(driven, folder / DRIVEN_REF),
-                                 folder / ON_RUN)
-    worst_off, errors_off = settle(off, stored_references(off, folder / OFF_RUN),
-                                   folder / OFF_RUN)
+    worst_on, errors_on = settle_run(on, driven_references(driven, folder / driven_ref),
+                                     folder / on_run)
+    worst_off, errors_off = settle_run(off, stored_references(off, folder / off_run),
+                                       folder / off_run)
 
     each = dict(errors_off)
     for name, error in errors_on.items():
@@ -135,6 +136,11 @@ def post(folder):
              f"settle_off_pct = {worst_off:.3f}"]
     lines += [f"error_{name}_pct = {error:.3f}" for name, error in sorted(each.items())]
     return lines
+
+
+def post(folder):
+    """Report lines for the ramp runs in folder."""
+    return settle_lines(Path(folder), (DRIVEN_REF, ON_RUN, OFF_RUN), settle)
 
 
 # ---------------------------------------------------------------- command line

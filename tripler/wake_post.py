@@ -9,8 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from tripler import startup_post
-from tripler.chain_post import PostError, read_table, report
-from tripler.startup_post import driven_references, stored_references
+from tripler.chain_post import PostError, report
 
 ON_RUN     = "wake_on.dat"
 OFF_RUN    = "wake_off.dat"
@@ -37,25 +36,8 @@ def settle(columns, refs, path):
 
 def post(folder):
     """Report lines for the wake runs in folder."""
-    folder = Path(folder)
-    driven = read_table(folder / DRIVEN_REF, ("time", "fin"))
-    on = read_table(folder / ON_RUN, ("time", "fin", "edge"))
-    off = read_table(folder / OFF_RUN, ("time", "fin", "edge"))
-
-    worst_on, errors_on = settle(on, driven_references(driven, folder / DRIVEN_REF),
-                                 folder / ON_RUN)
-    worst_off, errors_off = settle(off, stored_references(off, folder / OFF_RUN),
-                                   folder / OFF_RUN)
-
-    each = dict(errors_off)
-    for name, error in errors_on.items():
-        each[name] = max(error, each.get(name, 0.0))
-
-    lines = [f"settle_pct = {max(worst_on, worst_off):.3f}",
-             f"settle_on_pct = {worst_on:.3f}",
-             f"settle_off_pct = {worst_off:.3f}"]
-    lines += [f"error_{name}_pct = {error:.3f}" for name, error in sorted(each.items())]
-    return lines
+    return startup_post.settle_lines(Path(folder), (DRIVEN_REF, ON_RUN, OFF_RUN), settle,
+                                     ("time", "fin", "edge"))
 
 
 # ---------------------------------------------------------------- command line
