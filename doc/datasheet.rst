@@ -146,6 +146,13 @@ the output current (MP_sense against a sink of about 7 uA) is below 33 to
 45 percent of its final value. At the operating point it carries under
 1 nA.
 
+When en rises, two sg13_hv PMOS drive about 3.5 times idbl and 1.9 times
+ibuf into those lines for a timed window of about 7 to 13 ns, and a
+0.15 pF MIM holds the bias block's NMOS copy node down until its device
+conducts. The doubler's bias then settles with the core, and no sg13_lv
+device sees more than 1.3 V while the block wakes (lv_rating, section
+4.1; *sg13_lv devices over 1.3 V at wake*).
+
 2 Pins
 ======
 
@@ -174,7 +181,7 @@ The pins of the top cell are listed in the following table.
      - input
      - CMOS enable referred to vcc and gnd, edges of 100 ps. At least
        0.7 vcc runs the block, at most 0.3 vcc powers it down to at most
-       10 uA (5.83 uA at fast_hot in the CI run of commit 97ebb95).
+       10 uA (5.83 uA at fast_hot in the CI run of commit 3532b5f).
      - gates of sg13_hv inverters only
    * - vcc
      - supply
@@ -291,9 +298,10 @@ the cold. The mismatch row runs 20 samples of a fixed seed at tt.
 
 The chain, the bias ramp and the quiet testbench are also run at the
 crossings of supply, temperature and process, listed in the following
-table (*Crossing runs of the tripler*, section 1). CI runs them at every
-corner of the table and at slow_cold, which is repeated there so that
-every testbench has a run at the slow end.
+table (*Crossing runs of the tripler*, section 1). CI runs the chain at
+every corner of the table and at slow_cold, which is repeated there so
+that every testbench has a run at the slow end. ``make crossings`` runs
+the bias ramp, the quiet, start-up and wake testbenches there too.
 
 .. list-table::
    :header-rows: 1
@@ -363,7 +371,7 @@ runs. A dash marks a figure that a row at a single point does not have, and
 an empty cell a figure not measured yet.
 
 The measured figures come from the sign-off of the tripler's
-configuration in the CI run (.ci/run on a clean clone) of commit 97ebb95.
+configuration in the CI run (.ci/run on a clean clone) of commit 3532b5f.
 In that run the doubler and the quad are simulated as extracted from
 their layouts (capacitance only), and the bias, input buffer and output
 buffer as schematics with wire loads between the blocks. This is marked
@@ -373,7 +381,7 @@ the specification sets on the schematic (mismatch, start-up and power) are
 run on the extracted core, which is the harsher case.
 
 The rows of the specification and the project's own rows (vce_max to
-wake) are listed in the following table.
+lv_rating) are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -396,17 +404,17 @@ wake) are listed in the following table.
      - 25.12
      - \-
      - dB
-     - CI 97ebb95
+     - CI 3532b5f
      - extracted core
      - met
    * - main
      - Third harmonic over every other output tone
      - at least 10
-     - 20.03
+     - 20.02
      - 23.22
      - 28.32
      - dB
-     - CI 97ebb95
+     - CI 3532b5f
      - extracted core
      - met
    * - cg
@@ -414,9 +422,9 @@ wake) are listed in the following table.
      - at least -6
      - -1.96
      - -0.22
-     - 2.42
+     - 2.41
      - dB
-     - CI 97ebb95
+     - CI 3532b5f
      - extracted core
      - met
    * - hrr1
@@ -426,17 +434,17 @@ wake) are listed in the following table.
      - 39.22
      - 46.35
      - dBc
-     - CI 97ebb95
+     - CI 3532b5f
      - extracted core
      - met
    * - hrr1_mismatch
      - First-harmonic rejection, worst of 20 mismatch samples, tt
      - at least 26
-     - 37.95
-     - 37.95
-     - 45.35
+     - 38.12
+     - 38.12
+     - 45.22
      - dBc
-     - CI 97ebb95
+     - CI 3532b5f
      - extracted core
      - met
    * - hrr1_stretch
@@ -446,17 +454,17 @@ wake) are listed in the following table.
      - 39.22
      - 43.78
      - dBc
-     - CI 97ebb95
+     - CI 3532b5f
      - extracted core
      - met (stretch)
    * - hrr2
      - Second-harmonic rejection, P(3f) less P(2f) at the output
      - at least 25
-     - 79.08
-     - 85.64
-     - 103.35
+     - 79.06
+     - 85.62
+     - 103.38
      - dBc
-     - CI 97ebb95
+     - CI 3532b5f
      - extracted core
      - met
    * - flatness
@@ -466,17 +474,17 @@ wake) are listed in the following table.
      - 1.24
      - 1.96
      - dB
-     - CI 97ebb95
+     - CI 3532b5f
      - model
      - met
    * - startup
      - Largest bias-current error from 20 ns after a 10 ns supply ramp
      - at most 5
+     - 0.60
      - 0.85
-     - 1.21
-     - 2.26
+     - 1.72
      - \%
-     - CI 97ebb95
+     - CI 3532b5f
      - extracted core
      - met
    * - power
@@ -486,7 +494,7 @@ wake) are listed in the following table.
      - 47.49
      - \-
      - mW
-     - CI 97ebb95
+     - CI 3532b5f
      - extracted core
      - met
    * - model_agreement
@@ -496,7 +504,7 @@ wake) are listed in the following table.
      - 0.34
      - 0.34
      - dB
-     - CI 97ebb95
+     - CI 3532b5f
      - model
      - met
    * - noise_floor
@@ -506,7 +514,7 @@ wake) are listed in the following table.
      - -150.70
      - -149.63
      - dBc/Hz
-     - CI 97ebb95
+     - CI 3532b5f
      - model
      - met (stretch)
    * - vce_max
@@ -517,7 +525,7 @@ wake) are listed in the following table.
      - 1.50
      - 1.56
      - V
-     - CI 97ebb95
+     - CI 3532b5f
      - extracted core
      - met
    * - vbc_max
@@ -527,7 +535,7 @@ wake) are listed in the following table.
      - 0.59
      - 0.67
      - V
-     - CI 97ebb95
+     - CI 3532b5f
      - extracted core
      - unmet, pending
    * - cg_margin
@@ -535,39 +543,39 @@ wake) are listed in the following table.
      - at least -4.5
      - -1.96
      - -0.22
-     - 2.42
+     - 2.41
      - dB
-     - CI 97ebb95
+     - CI 3532b5f
      - extracted core
      - met
    * - hrr2_balance
      - Second-harmonic rejection held by a symmetric quad load
      - at least 40
-     - 79.08
-     - 85.64
-     - 103.35
+     - 79.06
+     - 85.62
+     - 103.38
      - dBc
-     - CI 97ebb95
+     - CI 3532b5f
      - extracted core
      - met
    * - power_mismatch
      - Supply power, worst of a fixed-seed mismatch run, typical, 9 GHz
      - at most 50
-     - 46.68
-     - 49.13
-     - 49.13
+     - 46.37
+     - 49.01
+     - 49.01
      - mW
-     - CI 97ebb95
+     - CI 3532b5f
      - extracted core
      - met
    * - hrr2_mismatch
      - Second-harmonic rejection, worst of a fixed-seed mismatch run, typical
      - at least 25
-     - 33.18
-     - 33.18
-     - 63.81
+     - 29.32
+     - 29.32
+     - 62.48
      - dBc
-     - CI 97ebb95
+     - CI 3532b5f
      - extracted core
      - met
    * - window
@@ -577,27 +585,27 @@ wake) are listed in the following table.
      - 0.012
      - 0.019
      - dB
-     - CI 97ebb95
+     - CI 3532b5f
      - extracted core
      - met
    * - quiet
      - Ringing decay after current kicks into the quad, the primary and the output, input absent
      - at least 40
-     - 84.91
-     - 85.51
+     - 84.92
+     - 85.52
      - 102.81
      - dB
-     - CI 97ebb95
+     - CI 3532b5f
      - extracted core
      - met
    * - startup_margin
      - Largest bias-current error from 20 ns after a 10 ns supply ramp, with margin
      - at most 2.5
+     - 0.60
      - 0.85
-     - 1.21
-     - 2.26
+     - 1.72
      - \%
-     - CI 97ebb95
+     - CI 3532b5f
      - extracted core
      - met
    * - startup_slow
@@ -607,7 +615,7 @@ wake) are listed in the following table.
      - 0.00023
      - 0.00023
      - \%
-     - CI 97ebb95
+     - CI 3532b5f
      - schematic (bias alone)
      - met
    * - bias_line
@@ -617,7 +625,7 @@ wake) are listed in the following table.
      - 20.15
      - 21.62
      - \%
-     - CI 97ebb95
+     - CI 3532b5f
      - schematic (bias alone)
      - unmet, pending
    * - bias_ptat
@@ -627,7 +635,7 @@ wake) are listed in the following table.
      - 0.99
      - 1.00
      - \-
-     - CI 97ebb95
+     - CI 3532b5f
      - schematic (bias alone)
      - unmet, pending
    * - pd_current
@@ -637,27 +645,37 @@ wake) are listed in the following table.
      - 0.87
      - 5.83
      - uA
-     - CI 97ebb95
+     - CI 3532b5f
      - extracted core
      - met
    * - wake
      - Largest bias-current error from 20 ns after en rises
      - at most 5
-     - 0.30
-     - 0.97
-     - 4.34
+     - 0.25
+     - 1.14
+     - 2.26
      - \%
-     - CI 97ebb95
+     - CI 3532b5f
+     - extracted core
+     - met
+   * - lv_rating
+     - Largest VDS, VGS or VGD of any sg13_lv device over the wake runs
+     - at most 1.3
+     - 1.07
+     - 1.07
+     - 1.10
+     - V
+     - CI 3532b5f
      - extracted core
      - met
 
 The worst figure of each row lies at the following points: main, hrr1
 and window at fast_hot and 8.5 GHz, cg at slow_cold and 8.5 GHz, hrr2 at
-slow_cold and 9.5 GHz, hrr1_mismatch in sample 19 at 9.5 GHz,
-hrr2_mismatch in sample 7 at 8.5 GHz, power_mismatch in sample 13,
+slow_cold and 9.5 GHz, hrr1_mismatch in sample 7 at 9.5 GHz,
+hrr2_mismatch in sample 12 at 9.5 GHz, power_mismatch in sample 15,
 startup and wake at slow_cold, vce_max and vbc_max at fast_hot with -20 C
-and 9.5 GHz, pd_current at fast_hot, and quiet at fast_hot on the kick
-into the bias core.
+and 9.5 GHz, pd_current and lv_rating at fast_hot, and quiet at fast_hot
+on the kick into the bias core.
 
 vce_max is judged in steady driven operation. During a supply ramp with
 the input already driven, the quad's VCE exceeds 1.6 V for a few
@@ -690,7 +708,7 @@ its limit.
 The doubler and the quad each have a separate sign-off configuration,
 which requires zero DRC errors, an LVS match and a row on the block alone.
 Their areas and their block rows from their sign-off in the CI run of
-commit 97ebb95 (extracted layouts, 9 GHz input) are listed in the
+commit 3532b5f (extracted layouts, 9 GHz input) are listed in the
 following table. The
 doubler's block testbench is loaded by the drawn quad.
 
@@ -816,7 +834,7 @@ three blocks are not drawn.
 
 The supply current of each block at 9 GHz input at 0 dBm is listed in the
 following table, from the file supply.csv of the model bench in the
-CI run of commit 97ebb95. Each current is read at the block's vcc
+CI run of commit 3532b5f. Each current is read at the block's vcc
 pin in the model's front run, the quad's together with its load coils. The
 output buffer idles in that run, but its tails are fixed sinks, so its mean
 current is the driven one. The total is that run's supply, which is
@@ -866,7 +884,7 @@ current is the driven one. The total is that run's supply, which is
      - whole tripler, input driven
      - 31.94
      - 47.91
-     - 34.92
+     - 34.91
      - 61.51
 
 The bias block's figure includes the reference currents that it delivers
@@ -889,7 +907,7 @@ through the output buffer's large-signal gain over its small-signal gain,
 because the buffer limits. Noise that the switching quad folds from other
 harmonics is not part of the estimate.
 
-The estimate from the CI run of commit 97ebb95 is listed in the
+The estimate from the CI run of commit 3532b5f is listed in the
 following table, with the share of each path.
 
 .. list-table::
@@ -929,11 +947,11 @@ bench requires.
 8 Crossings
 ===========
 
-The chain, the bias ramp and the quiet testbench were run at the crossing
-corners of section 3.2 and at slow_cold on the extracted core (*Crossing
-runs of the tripler*, sections 3 and 4). CI holds the chain's rows there.
-The worst chain figures of the crossings configuration in the CI run of
-commit 97ebb95 are listed in the following table.
+CI runs the chain at the crossing corners of section 3.2 and at
+slow_cold on the extracted core (*Crossing runs of the tripler*,
+sections 3 and 4), and holds the chain's rows there. The worst chain
+figures of the crossings configuration in the CI run of commit 3532b5f
+are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -960,7 +978,7 @@ commit 97ebb95 are listed in the following table.
      - fast_cold_high, 8.5 GHz
      - met
    * - hrr2
-     - 75.81
+     - 75.79
      - dBc
      - slow_hot_low, 9.5 GHz
      - met
@@ -989,11 +1007,12 @@ The rows and limits are those of the chain in section 4.1, and lead is
 the figure of the row main. The conversion gain has its smallest margin
 at slow_hot_low (ss, 1.425 V, 85 C), 0.6 dB from the cg row, where the
 bias core, flat with temperature, leaves every block about 27 percent
-low. Supply power ranges from 33.51 mW
-(slow_cold) to 57.92 mW (fast_slow_passives). The bias ramp's error is at
-most 0.00036 percent (fast_hot_low), and every kick of the quiet testbench
-decays by at least 88.19 dB (slow_cold). These two testbenches have no row
-in the crossings.
+low. Supply power in the same run ranges from 31.27 mW (slow_hot_low) to
+61.77 mW (fast_cold_high). The bias ramp and the quiet testbench have no
+row in the crossings and run only in ``make crossings``: in its run of
+commit 3484a84 the bias ramp's error was at most 0.00036 percent
+(fast_hot_low), and every kick of the quiet testbench decayed by at least
+88.19 dB (slow_cold).
 
 9 Known limits
 ==============
@@ -1003,7 +1022,8 @@ in the crossings.
 
 The tripler is not signed off. The verdict of its sign-off configuration
 is open, because of the misses and the parts not built that are listed in
-the following table, each carried in the pending list.
+the following table, each carried in the pending list. The figures are
+from the CI run of commit 3532b5f.
 
 .. list-table::
    :header-rows: 1
@@ -1013,21 +1033,19 @@ the following table, each carried in the pending list.
      - Figure
      - Reason
    * - vbc_max, in the tripler's configuration and the crossings
-     - 0.663 V against at most 0.3 V (output pair, ff, 1.575 V, -20 C,
-       9.5 GHz)
-     - The output pair, the doubler pair and the bias core's mirror (QR)
-       exceed the row. The output pair is an inverting stage, so its base
-       and collector swings add across B-C, and at fast_hot its VCE and
-       forward B-C together need more than 1.9 V. No bias point there meets
-       both the VCE rating and 0.3 V. In the bias core, the hv PMOS diode
-       drops 0.97 V at ss and -20 C and leaves the QR collectors 0.34 V
-       below their bases. The doubler pair's collector swing meets the top
-       of its base swing. Degenerating the pair or cutting it to Nx = 2
+     - 0.672 V against at most 0.3 V (fast_hot with -20 C, 9.5 GHz; 0.672 V
+       at fast_cold_high in the crossings)
+     - The output pair and the doubler pair exceed the row; the bias
+       core's bipolar mirror, which also did, left with the earlier core.
+       The output pair is an inverting stage, so its base and collector
+       swings add across B-C, and at fast_hot its VCE and forward B-C
+       together need more than 1.9 V. No bias point there meets both the
+       VCE rating and 0.3 V. The doubler pair's collector swing meets the
+       top of its base swing. Degenerating the pair or cutting it to Nx = 2
        brings the doubler to 0.27 V, but costs 0.7 to 1.4 dB of conversion
        gain, which the extracted core and the passives crossing need, and
        was not kept. The three recorded attempts are in *Forward B-C bias
-       in the doubler, the output buffer and the bias core*. A mend needs a
-       temperature-flat output tail and a lower-drop reference diode.
+       in the doubler, the output buffer and the bias core*.
    * - bias_line, in the tripler's configuration
      - 21.62 percent against at most 3 percent (fast_hot; 16.82 at
        slow_cold, 20.15 at tt)

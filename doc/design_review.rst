@@ -628,8 +628,9 @@ after it from commit 93fafb6, with the doubler and quad extracted.
        fast_hot). Of the 156 worst values per row and corner of the CI
        run of 0d1886d, 6 moved in the CI run of 97ebb95, by at most
        0.64 percent (pd_current) and 0.005 percentage points (startup,
-       wake). That run's spec/values.csv, sample by sample, is kept in
-       doc/records/ci-97ebb95/.
+       wake). That run's spec/values.csv, sample by sample, was kept in
+       doc/records/ci-97ebb95/, which doc/records/ci-3532b5f/ has since
+       replaced.
      - README section 5, before and after tables.
 
 10 Findings on device ratings and the documents

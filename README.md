@@ -42,13 +42,13 @@ The top cell's ports are listed below.
 | gnd | supply | ground |
 
 The block has two modes, set by en. The figures below come from the
-clean-clone CI run of commit 97ebb95 (section 5), with the doubler and
+clean-clone CI run of commit 3532b5f (section 5), with the doubler and
 quad extracted.
 
 | Mode | en | Supply | Rows that hold |
 |---|---|---|---|
-| run | high | 47.49 mW at tt, 9 GHz (46.68 to 49.13 mW over 20 mismatch samples) | every row of the specification and of the project but vbc_max, bias_line and bias_ptat, which stand in signoff/pending |
-| power-down | low | 0.87 uA at tt, 0.99 uA at slow_cold, 5.83 uA at fast_hot | pd_current (at most 10 uA); wake (at most 5 % from 20 ns after en rises) |
+| run | high | 47.49 mW at tt, 9 GHz (46.37 to 49.01 mW over 20 mismatch samples) | every row of the specification and of the project but vbc_max, bias_line and bias_ptat, which stand in signoff/pending |
+| power-down | low | 0.87 uA at tt, 0.99 uA at slow_cold, 5.83 uA at fast_hot | pd_current (at most 10 uA); wake (at most 5 % from 20 ns after en rises); lv_rating (at most 1.3 V on every sg13_lv device through the wake) |
 
 With en low the bias block holds its core off (its PMOS gates pulled to
 vcc, the start-up disabled) and pulls every block mirror's gate to gnd,
@@ -85,32 +85,49 @@ the quad are drawn by one Magic Tcl script.
 
 ### 2.0 This revision
 
-This revision makes the startup, wake, pd and model benches cheaper
-(section 5), gives the main job a verdict that reads signoff/pending, and
-records a third rebuilt bias core that was not landed. The circuit is that
-of commit 9682fd2. The table below gives the figures of this revision,
-from the clean-clone CI run of commit 97ebb95 unless the row names another
-run. Every chain figure is from the doubler and quad extracted, with the
-bias, input buffer and output buffer as schematics. Section 2.3 gives
-every row at every corner from the same CI run.
+This revision holds every sg13_lv device under 1.3 V while the block
+wakes. The wake bench reads the terminal voltages of every sg13_lv device
+over both of its wake runs, the row lv_rating holds them to 1.3 V, and
+the bias block gains a hold capacitor on its NMOS copy node and a boost
+into ibuf (section 1, doc/notes/lv-wake-overvoltage.md). It also corrects
+what the README and the datasheet said of the bias core, the crossings,
+the VCE rating and the wake time. The table below gives the figures of
+this revision, from the clean-clone CI run of commit 3532b5f unless the
+row names another run. Every chain figure is from the doubler and quad
+extracted, with the bias, input buffer and output buffer as schematics.
+Section 2.3 gives every row at every corner from the same CI run.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| CG, tt, 8.5 / 9.0 / 9.5 GHz (dB) | at least -6, and -4.5 (cg_margin) | -0.22 / 0.98 / 1.11 | CI run of 97ebb95 |
-| HRR1 / HRR2, tt, worst of the band (dBc) | at least 30 / 25, and 40 (hrr2_balance) | 39.22 / 85.64 | same run |
+| CG, tt, 8.5 / 9.0 / 9.5 GHz (dB) | at least -6, and -4.5 (cg_margin) | -0.22 / 0.98 / 1.10 | CI run of 3532b5f |
+| HRR1 / HRR2, tt, worst of the band (dBc) | at least 30 / 25, and 40 (hrr2_balance) | 39.22 / 85.62 | same run |
 | Supply power, tt, 9 GHz (mW) | at most 50 | 47.49 | same run |
-| Supply power over 20 mismatch samples, tt, 9 GHz (mW) | at most 50 (power_mismatch) | 46.68 to 49.13 | same run |
-| HRR1 / HRR2 over the same samples, worst (dBc) | at least 26 / 25 | 37.95 / 33.18 | same run |
+| Supply power over 20 mismatch samples, tt, 9 GHz (mW) | at most 50 (power_mismatch) | 46.37 to 49.01 | same run |
+| HRR1 / HRR2 over the same samples, worst (dBc) | at least 26 / 25 | 38.12 / 29.32 | same run |
 | Supply current with en low, tt / slow_cold / fast_hot (uA) | at most 10 (pd_current) | 0.87 / 0.99 / 5.83 | same run |
-| Bias-current error from 20 ns after en rises, tt / slow_cold / fast_hot (%) | at most 5 (wake) | 0.97 / 4.34 / 0.30 | same run |
-| Bias-current error from 20 ns after a 10 ns supply ramp, tt / slow_cold / fast_hot (%) | at most 5, and 2.5 (startup_margin) | 1.21 / 2.26 / 0.86 | same run |
-| The same at ss, 1.575 V, -20 C and sf, 1.425 V, -20 C, wcs passives (%) | at most 5 | 3.17 / 2.38 | `make crossings` of commit 93fafb6 (doc/crossings.rst) |
-| Wake at the same two corners (%) | at most 5 | 1.14 / 2.62 | same run |
-| Bias outputs' move over 1.425 to 1.575 V, tt / slow_cold / fast_hot (%) | at most 3 (bias_line) | 20.15 / 16.82 / 21.62, unmet | CI run of 97ebb95 (bias_dc, schematic) |
+| Bias-current error from 20 ns after en rises, tt / slow_cold / fast_hot (%) | at most 5 (wake) | 1.14 / 2.26 / 0.25 | same run |
+| Largest VDS, VGS or VGD of any sg13_lv device over the wake runs, tt / slow_cold / fast_hot (V) | at most 1.3 (lv_rating) | 1.07 / 1.08 / 1.10 | same run |
+| Bias-current error from 20 ns after a 10 ns supply ramp, tt / slow_cold / fast_hot (%) | at most 5, and 2.5 (startup_margin) | 0.85 / 1.72 / 0.60 | same run |
+| The same at ss, 1.575 V, -20 C and sf, 1.425 V, -20 C, wcs passives (%) | at most 5 | 2.34 / 1.40 | `signoff sim signoff/crossings.toml startup --corner slow_cold_high,sf_cold_low,fast_cold_high` on 3532b5f |
+| Wake at the same two corners (%) | at most 5 | 1.26 / 1.57 | `signoff sim signoff/crossings.toml wake` on 3532b5f, every crossing corner |
+| lv_rating, worst of the eight crossing corners (V) | at most 1.3 | 1.21 (slow_cold_high, output tails at wake) | same run |
+| lv_rating at ss, 1.575 V, 85 C, wcs passives (V) | at most 1.3 | 1.19 | the wake bench from a configuration under build/ with that corner, on 3532b5f |
+| Bias outputs' move over 1.425 to 1.575 V, tt / slow_cold / fast_hot (%) | at most 3 (bias_line) | 20.15 / 16.82 / 21.62, unmet | CI run of 3532b5f (bias_dc, schematic) |
 | Core current at 85 C over -20 C, tt / slow_cold / fast_hot | at least 1.25 (bias_ptat) | 0.99 / 0.98 / 1.00, unmet | same run |
 | CG at slow_hot_low, worst (dB) | at least -4.5 (cg_margin) | -5.39 at 9.5 GHz, unmet | same run (signoff/crossings.toml) |
 | Model flatness, tt / slow_cold / fast_hot (dB) | at most 4 | 1.24 / 0.75 / 1.96 | same run (model, block runs on the extracted core) |
 | Model flatness with trap_coil_decimal planted | over 4 to be caught | caught at every corner, 11.26 to 15.96 dB (15.96 at tt) | faults check of the same run |
+
+The wake error at slow_cold fell from 4.34 to 2.26 percent: the sinks now
+hold the followers' emitters from the start of the boost window, so the
+quad's tail no longer takes a late step (0.53 percent, 4.34 before), and
+the doubler's pair is the worst current. Start-up at slow_cold fell from
+2.26 to 1.72 percent. Against the CI run of commit 97ebb95, HRR2 moved by
+at most 0.12 dB (near 94 dBc) and every other nominal chain figure by at
+most 0.003 dB, while every mismatch sample differs, as it does when the
+netlist gains two devices and the fixed seed's draws fall on the devices
+differently: the worst HRR2 over the samples is now 29.32 dBc (33.18
+before) and the worst power 49.01 mW (49.13 before).
 
 Three project rows are unmet and stand in signoff/pending, all from the
 bias core. The landed core follows the supply and is flat with
@@ -158,7 +175,7 @@ GDS that `make layout` writes (doubler left, quad right).
 
 The drawn cells and their figures from `signoff run
 signoff/doubler.toml` and `signoff run signoff/quad.toml` in the CI run of
-commit 97ebb95 (extracted layouts) are listed below.
+commit 3532b5f (extracted layouts) are listed below.
 
 | Cell | Area (um2) | Wiring (fF) | Block row | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
@@ -196,14 +213,14 @@ No value is fitted to a chain run, and no passive value is typed in the
 model. The transformer, coils and trap come from spice/, so a slip there
 moves the model and the chain alike. The model bench runs the chain
 itself at 8.5, 9.0 and 9.5 GHz at the same corner for its comparison. Its
-figures from the CI run of commit 97ebb95 are listed below (CG in dB,
+figures from the CI run of commit 3532b5f are listed below (CG in dB,
 model against chain, HRR as the worst over the band).
 
 | Corner | 8.5 GHz | 9.0 GHz | 9.5 GHz | HRR1, model / chain (dBc) | HRR2, model / chain (dBc) |
 |---|---|---|---|---|---|
-| tt | 0.13 / -0.22 | 1.21 / 0.98 | 1.22 / 1.11 | 39.14 / 39.22 | 87.11 / 85.64 |
-| slow_cold | -1.73 / -1.96 | -0.98 / -1.10 | -1.58 / -1.58 | 37.11 / 37.44 | 79.69 / 79.08 |
-| fast_hot | 0.65 / 0.35 | 2.08 / 1.83 | 2.60 / 2.42 | 35.10 / 34.81 | 87.97 / 87.72 |
+| tt | 0.13 / -0.22 | 1.20 / 0.98 | 1.22 / 1.10 | 39.14 / 39.22 | 87.10 / 85.62 |
+| slow_cold | -1.73 / -1.96 | -0.98 / -1.10 | -1.58 / -1.58 | 37.11 / 37.44 | 79.67 / 79.05 |
+| fast_hot | 0.65 / 0.35 | 2.08 / 1.83 | 2.60 / 2.41 | 35.09 / 34.81 | 87.96 / 87.70 |
 
 The noise floor is an estimate, because ngspice has no periodic noise
 analysis and its devices are silent in transient. Three .noise runs at the
@@ -238,10 +255,10 @@ command and commit that made it, and keeps failed runs. Over the sweep's
 doc/records/README.md sums up both records. The datasheet, with its
 curves, is doc/datasheet.rst.
 
-### 2.3 Every row, CI run of 97ebb95
+### 2.3 Every row, CI run of 3532b5f
 
 The tables below were printed by `make results` from the build folder of
-the clean-clone CI run of commit 97ebb95 (section 5). Each cell is the
+the clean-clone CI run of commit 3532b5f (section 5). Each cell is the
 worst value of the row at that corner over its frequencies, temperatures
 and mismatch samples. signoff's netlist column reads "schematic" for every
 chain row, because the bias, input buffer and output buffer have no
@@ -253,51 +270,52 @@ Configuration signoff/tripler.toml:
 | Row | Limit | Unit | tt | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
 | main_tt | at least 10 | dB | 25.12 |  |  | schematic | pass |
-| main | at least 10 | dB | 23.22 | 27.43 | 20.03 | schematic | pass |
-| cg | at least -6 | dB | -0.216 | -1.96 | 0.349 | schematic | pass |
+| main | at least 10 | dB | 23.22 | 27.42 | 20.02 | schematic | pass |
+| cg | at least -6 | dB | -0.217 | -1.961 | 0.349 | schematic | pass |
 | hrr1 | at least 30 | dBc | 39.22 | 37.44 | 34.81 | schematic | pass |
-| hrr1_mismatch | at least 26 | dBc | 37.95 |  |  | schematic | pass |
+| hrr1_mismatch | at least 26 | dBc | 38.12 |  |  | schematic | pass |
 | hrr1_stretch | at least 36 | dBc | 39.22 |  |  | schematic | not judged (stretch) |
-| hrr2 | at least 25 | dBc | 85.64 | 79.08 | 87.72 | schematic | pass |
+| hrr2 | at least 25 | dBc | 85.62 | 79.06 | 87.7 | schematic | pass |
 | flatness | at most 4 | dB | 1.241 | 0.746 | 1.958 | model | pass |
-| startup | at most 5 | % | 1.211 | 2.261 | 0.855 | schematic | pass |
+| startup | at most 5 | % | 0.848 | 1.715 | 0.596 | schematic | pass |
 | power | at most 50 | mW | 47.49 |  |  | schematic | pass |
 | model_agreement | at most 1.5 | dB | 0.343 | 0.233 | 0.297 | model | pass |
 | noise_floor | none | dBc/Hz | -150.7 | -149.6 | -151.2 | model | not judged (stretch) |
 | vce_max | at most 1.6 | V | 1.503 | 1.414 | 1.557 | schematic | pass |
 | vbc_max | at most 0.3 | V | 0.595 | 0.418 | 0.672 | schematic | fail |
-| cg_margin | at least -4.5 | dB | -0.216 | -1.96 | 0.349 | schematic | pass |
-| hrr2_balance | at least 40 | dBc | 85.64 | 79.08 | 87.72 | schematic | pass |
-| power_mismatch | at most 50 | mW | 49.13 |  |  | schematic | pass |
-| hrr2_mismatch | at least 25 | dBc | 33.18 |  |  | schematic | pass |
+| cg_margin | at least -4.5 | dB | -0.217 | -1.961 | 0.349 | schematic | pass |
+| hrr2_balance | at least 40 | dBc | 85.62 | 79.06 | 87.7 | schematic | pass |
+| power_mismatch | at most 50 | mW | 49.01 |  |  | schematic | pass |
+| hrr2_mismatch | at least 25 | dBc | 29.32 |  |  | schematic | pass |
 | window | at most 0.2 | dB | 0.012 | 0.007 | 0.019 | schematic | pass |
-| quiet | at least 40 | dB | 85.51 | 86.34 | 84.91 | schematic | pass |
-| startup_margin | at most 2.5 | % | 1.211 | 2.261 | 0.855 | schematic | pass |
-| startup_slow | at most 5 | % | 0.0002333 | 0.0002084 | 0.0002346 | schematic | pass |
+| quiet | at least 40 | dB | 85.52 | 86.35 | 84.92 | schematic | pass |
+| startup_margin | at most 2.5 | % | 0.848 | 1.715 | 0.596 | schematic | pass |
+| startup_slow | at most 5 | % | 0.0002336 | 0.0002084 | 0.0002346 | schematic | pass |
 | bias_line | at most 3 | % | 20.15 | 16.82 | 21.62 | schematic | fail |
 | bias_ptat | at least 1.25 |  | 0.9905 | 0.982 | 0.9966 | schematic | fail |
-| pd_current | at most 10 | uA | 0.8707 | 0.992 | 5.83 | schematic | pass |
-| wake | at most 5 | % | 0.971 | 4.338 | 0.302 | schematic | pass |
+| pd_current | at most 10 | uA | 0.8689 | 0.9909 | 5.831 | schematic | pass |
+| wake | at most 5 | % | 1.138 | 2.261 | 0.249 | schematic | pass |
+| lv_rating | at most 1.3 | V | 1.067 | 1.075 | 1.105 | schematic | pass |
 
 Configuration signoff/crossings.toml:
 
 | Row | Limit | Unit | slow_cold | fast_hot_low | fast_cold_high | slow_hot_low | slow_fast_passives | fast_slow_passives | slow_cold_high | sf_cold_low | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| cg | at least -6 | dB | -1.96 | -0.98 | 1.995 | -5.394 | -3.474 | 2.133 | -0.956 | -1.085 | schematic | pass |
+| cg | at least -6 | dB | -1.961 | -0.981 | 1.994 | -5.394 | -3.475 | 2.132 | -0.957 | -1.086 | schematic | pass |
 | hrr1 | at least 30 | dBc | 37.44 | 34.97 | 34.27 | 36.22 | 35.93 | 34.46 | 35.59 | 35.83 | schematic | pass |
-| cg_margin | at least -4.5 | dB | -1.96 | -0.98 | 1.995 | -5.394 | -3.474 | 2.133 | -0.956 | -1.085 | schematic | fail |
-| hrr2_balance | at least 40 | dBc | 79.08 | 86.65 | 87.97 | 75.81 | 85.74 | 85.84 | 78.39 | 78.28 | schematic | pass |
-| hrr2 | at least 25 | dBc | 79.08 | 86.65 | 87.97 | 75.81 | 85.74 | 85.84 | 78.39 | 78.28 | schematic | pass |
-| lead | at least 10 | dB | 27.43 | 22.16 | 21.39 | 26.2 | 21.75 | 23.3 | 23.74 | 25.75 | schematic | pass |
+| cg_margin | at least -4.5 | dB | -1.961 | -0.981 | 1.994 | -5.394 | -3.475 | 2.132 | -0.957 | -1.086 | schematic | fail |
+| hrr2_balance | at least 40 | dBc | 79.06 | 86.63 | 87.92 | 75.79 | 85.72 | 85.81 | 78.37 | 78.26 | schematic | pass |
+| hrr2 | at least 25 | dBc | 79.06 | 86.63 | 87.92 | 75.79 | 85.72 | 85.81 | 78.37 | 78.26 | schematic | pass |
+| lead | at least 10 | dB | 27.42 | 22.16 | 21.39 | 26.2 | 21.74 | 23.3 | 23.74 | 25.75 | schematic | pass |
 | vce_max | at most 1.6 | V | 1.414 | 1.37 | 1.557 | 1.315 | 1.377 | 1.556 | 1.519 | 1.432 | schematic | pass |
 | vbc_max | at most 0.3 | V | 0.418 | 0.485 | 0.672 | 0.269 | 0.347 | 0.6 | 0.45 | 0.469 | schematic | fail |
-| window | at most 0.2 | dB | 0.007 | 0.02 | 0.043 | 0.008 | 0.011 | 0.01 | 0.006 | 0.007 | schematic | pass |
+| window | at most 0.2 | dB | 0.007 | 0.02 | 0.043 | 0.008 | 0.011 | 0.009 | 0.006 | 0.007 | schematic | pass |
 
 Configuration signoff/doubler.toml:
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
-| i2f | at least 2.7 | mA | 6.934 | 5.752 | 7.594 | extracted | pass |
+| i2f | at least 2.7 | mA | 6.933 | 5.751 | 7.593 | extracted | pass |
 
 Configuration signoff/quad.toml:
 
@@ -397,8 +415,9 @@ The before figures at slow_cold and fast_hot for pd and the model's are
 those of the CI run of commit 0d1886d, whose circuit is that of 727cf3e.
 The chain at 46 s, measured under the same shared load, is about four
 times its budget of 12 s alone, and with 114 chain runs a CI run needs
-about 87 CPU minutes for the chain at that rate, over the 60 that the
-whole CI may take. The 30 minute aim is therefore not met.
+about 87 CPU minutes for the chain at that rate. In the CI run of commit
+3532b5f a chain run at 9 GHz took 32 to 35 s of transient time, and the
+whole CI 24.1 minutes.
 
 The whole CI runs before and after compare as follows. The table below
 gives the clean-clone CI runs (.ci/run, empty HOME, PYTHON_EXE unset, 8
@@ -410,22 +429,26 @@ cores, CPU as user and sys from `time`).
 | 97ebb95, after | 45.9 min (2756 s) | 329 min | 1415 s, 21 of 24 | 892 s, 4 of 6 caught | the same |
 | d9a1845, documents changed only | 41.6 min (2497 s) | 295 min | 1170 s, 21 of 24 | 963 s, 4 of 6 caught | the same, with spec/values.csv of every configuration equal to that of 97ebb95 |
 | af9475e, comments, typical.py and pending changed | 56.3 min (3380 s) | 405 min | 1681 s, 21 of 24 | 1236 s, 4 of 6 caught | the same, with spec/values.csv of every configuration equal to that of 97ebb95 |
+| 3532b5f, lv devices held at wake, row lv_rating added | 24.1 min (1446 s) | 166 min | 657 s, 22 of 25 | 509 s, 4 of 6 caught | the same |
 
 The same work took 41.6 to 56.3 minutes and 295 to 405 CPU minutes over
-the last three runs, so one run's wall time on this machine varies by a
-third between runs of the same work. In every run the three open spec items are vbc_max, bias_line and
-bias_ptat, and the two faults not caught are the listed trap_coil_short
-and no_startup_device. The CI run of 0d1886d kept only the worst value
-of each row at each corner (section 2.3 of that commit). Of those 156
-cells over the four configurations, 6 moved in the CI run of 97ebb95:
-pd_current at tt, slow_cold and fast_hot (0.8742 to 0.8707, 0.9857 to
-0.992 and 5.868 to 5.83 uA), startup and startup_margin at fast_hot
-(0.856 to 0.855 percent) and wake at fast_hot (0.307 to 0.302 percent).
-Every other cell is equal. spec/values.csv of every configuration of the
-run of 97ebb95, sample by sample, is kept in doc/records/ci-97ebb95/ for
-the next comparison. The wall time is still 1.5 times the 30 minute aim,
-which stands in signoff/pending (ci_wall_time). Most of the CPU left is
-the 114 chain runs.
+the three runs before 3532b5f, and 24.1 minutes and 166 CPU minutes in the
+run of 3532b5f, which also reads the lv devices in the wake bench. The CPU
+time fell by about half with the wall time. How busy the machine was in
+each run was not recorded, so the cause of the spread is not known. The 30
+minute aim was met in the run of 3532b5f and missed in the three before
+it, so it stays in signoff/pending (ci_wall_time) until the spread is
+understood. In every run the three open spec items are vbc_max, bias_line
+and bias_ptat, and the two faults not caught are the listed
+trap_coil_short and no_startup_device. Of the 156 worst values per row and
+corner of the CI run of 0d1886d (section 2.3 of that commit), 6 moved in
+the CI run of 97ebb95: pd_current at tt, slow_cold and fast_hot (0.8742 to
+0.8707, 0.9857 to 0.992 and 5.868 to 5.83 uA), startup and startup_margin
+at fast_hot (0.856 to 0.855 percent) and wake at fast_hot (0.307 to 0.302
+percent). The moves from 97ebb95 to 3532b5f, whose circuit differs, are
+given in section 2.0. spec/values.csv of every configuration of the run of
+3532b5f, sample by sample, is kept in doc/records/ci-3532b5f/ for the next
+comparison. Most of the CPU is the 114 chain runs.
 
 The planted faults are listed below. Each is a patch applied to a copy of
 the project and rebuilt there.

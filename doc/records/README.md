@@ -79,12 +79,11 @@ HRR2 and 0.3 dB of HRR1 at every imbalance point.
 
 ## 3 CI values
 
-The folder ci-97ebb95/ holds spec/values.csv of every configuration
+The folder ci-3532b5f/ holds spec/values.csv of every configuration
 (tripler, crossings, doubler and quad) as `signoff run` wrote it in the
-clean-clone CI run of commit 97ebb95, copied unchanged: one line for each
+clean-clone CI run of commit 3532b5f, copied unchanged: one line for each
 row, corner, frequency, temperature and mismatch sample, with its value,
-unit and netlist. It is the record that a later change to the benches'
-cost is compared with, row by row and sample by sample. The CI run before
-the cost changes (commit 0d1886d) kept only the worst value of each row
-at each corner, which README section 2.3 of that commit gives, so the
-comparison of section 5 of the README is made on those worst values.
+unit and netlist. It is the record that a later change is compared with,
+row by row and sample by sample. It replaces the record of the CI run of
+commit 97ebb95, with which README section 2.0 compares it; that record
+stays in the history of the repository.
