@@ -82,6 +82,29 @@ def test_quiet_runs_give_the_largest_static_voltage(tmp_path):
     assert got["lv_max_v"] == pytest.approx(0.9, abs=1e-4)
 
 
+def test_each_terminal_pair_is_printed_on_its_own(tmp_path):
+    # MN_copy: drain ncopy 0.9 V, gate nref 0.55 V, source gnd
+    runs(tmp_path)
+    got = figures(lv_post.post(tmp_path))
+    assert got["lv_bias_mn_copy_vds_v"] == pytest.approx(0.9, abs=1e-4)
+    assert got["lv_bias_mn_copy_vgs_v"] == pytest.approx(0.55, abs=1e-4)
+    assert got["lv_bias_mn_copy_vgd_v"] == pytest.approx(0.35, abs=1e-4)
+    # Msp: drain lop 0.8 V, gate ibuf 0.57 V
+    assert got["lv_inbuf_msp_vds_v"] == pytest.approx(0.8, abs=1e-4)
+    assert got["lv_inbuf_msp_vgs_v"] == pytest.approx(0.57, abs=1e-4)
+    assert got["lv_inbuf_msp_vgd_v"] == pytest.approx(0.23, abs=1e-4)
+
+
+def test_gate_pulse_moves_vgs_and_vgd_only(tmp_path):
+    # nref lifted to 1.2 V: MN_copy's VGS 1.2 V, VGD 0.3 V, VDS stays 0.9 V
+    runs(tmp_path, on={"nref": lambda t: pulse(t, 0.55, 1.2)})
+    got = figures(lv_post.post(tmp_path))
+    assert got["lv_bias_mn_copy_vds_v"] == pytest.approx(0.9, abs=1e-4)
+    assert got["lv_bias_mn_copy_vgs_v"] == pytest.approx(1.2, abs=1e-4)
+    assert got["lv_bias_mn_copy_vgd_v"] == pytest.approx(0.35, abs=1e-4)
+    assert got["lv_bias_mn_copy_v"] == pytest.approx(1.2, abs=1e-4)
+
+
 def test_drain_pulse_is_read_at_its_peak(tmp_path):
     runs(tmp_path, off={"ncopy": lambda t: pulse(t, 0.9, 1.47)})
     got = figures(lv_post.post(tmp_path))
@@ -195,4 +218,4 @@ def test_good_runs_end_to_end(tmp_path):
     assert result.returncode == 0
     got = figures(result.stdout.splitlines())
     assert got["lv_max_v"] == pytest.approx(1.47, abs=1e-4)
-    assert len(got) == 3 + len(lv_post.DEVICES)
+    assert len(got) == 3 + 4 * len(lv_post.DEVICES)

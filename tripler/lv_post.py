@@ -11,6 +11,7 @@ import numpy as np
 from tripler.chain_post import PostError, read_table, report
 
 RUNS = {"on": "wake_lv_on.dat", "off": "wake_lv_off.dat"}
+PAIRS = ("vds", "vgs", "vgd")
 
 # ---------------------------------------------------------------- devices
 # Column of each terminal node in the wake deck's tables. gnd is node 0.
@@ -57,18 +58,19 @@ def node(columns, name):
 
 
 def stress(columns):
-    """Largest |VDS|, |VGS| or |VGD| of each device over the run, in volts."""
+    """Largest |VDS|, |VGS| and |VGD| of each device over the run, in volts."""
     worst = {}
     for device, (drain, gate, source) in DEVICES.items():
         d, g, s = (node(columns, name) for name in (drain, gate, source))
-        worst[device] = float(max(np.max(np.abs(d - s)),
-                                  np.max(np.abs(g - s)),
-                                  np.max(np.abs(g - d))))
+        worst[device] = {"vds": float(np.max(np.abs(d - s))),
+                         "vgs": float(np.max(np.abs(g - s))),
+                         "vgd": float(np.max(np.abs(g - d)))}
     return worst
 
 
-def figure_name(device):
-    return "lv_" + device.lower().replace(".", "_") + "_v"
+def figure_name(device, pair=None):
+    stem = "lv_" + device.lower().replace(".", "_")
+    return f"{stem}_{pair}_v" if pair else f"{stem}_v"
 
 
 def post(folder):
@@ -77,10 +79,14 @@ def post(folder):
     required = ["time"] + [NODES[name] for name in sorted(NODES)]
     runs = {run: stress(read_table(folder / file, required)) for run, file in RUNS.items()}
 
-    each = {device: max(run[device] for run in runs.values()) for device in DEVICES}
-    lines = [f"lv_max_v = {max(each.values()):.4f}"]
-    lines += [f"lv_{run}_max_v = {max(worst.values()):.4f}" for run, worst in runs.items()]
-    lines += [f"{figure_name(device)} = {value:.4f}" for device, value in each.items()]
+    each = {device: {pair: max(run[device][pair] for run in runs.values()) for pair in PAIRS}
+            for device in DEVICES}
+    lines = [f"lv_max_v = {max(max(v.values()) for v in each.values()):.4f}"]
+    lines += [f"lv_{run}_max_v = {max(max(v.values()) for v in worst.values()):.4f}"
+              for run, worst in runs.items()]
+    lines += [f"{figure_name(device)} = {max(value.values()):.4f}" for device, value in each.items()]
+    lines += [f"{figure_name(device, pair)} = {value[pair]:.4f}"
+              for device, value in each.items() for pair in PAIRS]
     return lines
 
 
