@@ -28,7 +28,7 @@ sinks Msp and Msn (1.311 V at fast_hot, 1.264 V at tt).
 
 ## 3 Attempts
 
-Each was run on a copy of the schematic at tt, slow_cold and fast_hot.
+Each was tried on a copy of the schematics outside the project.
 
 1. MN_ref and MN_copy as sg13_hv. An hv NMOS needs about 1.75 V of VGS at
    3.2/3.2 um for the current that the lv device carries at 0.84 V, and
@@ -41,8 +41,8 @@ Each was run on a copy of the schematic at tt, slow_cold and fast_hot.
    failed to settle at slow_cold: sense was still 0.18 V 20 ns after the
    edge and the kick stayed on. Not kept.
 3. A wider MP_kref (16 um), so that nref comes up before MS_copy closes.
-   ncopy rose to 1.87 V through MN_copy's larger gate-drain coupling. Not
-   kept.
+   ncopy rose to 1.87 V, as the faster rise of nref coupled onto it
+   through MN_copy's gate-drain capacitance. Not kept.
 
 ## 4 Fix
 
@@ -80,7 +80,8 @@ is the same, for the other rows. The crossing corners and ss, 1.575 V,
 | quiet, tt / slow_cold / fast_hot (dB) | at least 40 | 85.51 / 86.34 / 84.91 | 85.52 / 86.35 / 84.92 |
 
 MN_copy's largest voltage is now its VGS, 1.04 V at ss, 1.575 V, 85 C,
-and ncopy stays under 0.78 V at wake at every corner run. The sinks' worst
+and ncopy stays under 0.80 V at wake at every corner run (0.796 V at
+fast_hot). The sinks' worst
 is 1.15 V at ss, 1.575 V, 85 C, the level at which their drains sit while
 powered down with the input driven. The quad's tail error at slow_cold
 falls from 4.34 to 0.53 percent, because the input buffer's step no longer
