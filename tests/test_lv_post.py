@@ -16,7 +16,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 sys.path.insert(0, str(ROOT))
 
-from postrun import run_module
+from postrun import grid as shared_grid, run_module
 from tripler import lv_post
 from tripler.chain_post import PostError
 
@@ -33,12 +33,7 @@ LEVELS = {"vcc": VDD, "pcore": VDD - 0.7, "p3": 0.6, "nref": 0.55, "ncopy": 0.9,
 # ---------------------------------------------------------------- helpers
 
 def grid(seed=6):
-    """Non-uniform time steps of up to 4 ps from 0 to STOP."""
-    rng = np.random.default_rng(seed)
-    steps = rng.uniform(1e-12, 4e-12, int(STOP / 2.5e-12) + 100)
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-    time = time[time < STOP]
-    return np.append(time, STOP)
+    return shared_grid(STOP, seed)
 
 
 def pulse(time, base, peak, start=2.4e-9, width=0.6e-9):

@@ -15,7 +15,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 sys.path.insert(0, str(ROOT))
 
-from postrun import run_module
+from postrun import grid as shared_grid, run_module
 from tripler import startup_post
 from tripler.chain_post import PostError
 
@@ -27,12 +27,7 @@ STOP = 60e-9
 # ---------------------------------------------------------------- helpers
 
 def grid(seed=3):
-    """Non-uniform time steps of up to 4 ps from 0 to STOP."""
-    rng = np.random.default_rng(seed)
-    steps = rng.uniform(1e-12, 4e-12, int(STOP / 2e-12) + 100)
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-    time = time[time < STOP]
-    return np.append(time, STOP)
+    return shared_grid(STOP, seed)
 
 
 def settling(time, ref, tau, start=0.2, ripple=0.3):

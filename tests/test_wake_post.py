@@ -15,7 +15,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 sys.path.insert(0, str(ROOT))
 
-from postrun import run_module
+from postrun import grid as shared_grid, run_module
 from tripler import wake_post
 from tripler.chain_post import PostError
 
@@ -27,12 +27,7 @@ STOP = 41e-9
 # ---------------------------------------------------------------- helpers
 
 def grid(stop=STOP, seed=4):
-    """Non-uniform time steps of up to 4 ps from 0 to stop."""
-    rng = np.random.default_rng(seed)
-    steps = rng.uniform(1e-12, 4e-12, int(stop / 2e-12) + 100)
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-    time = time[time < stop]
-    return np.append(time, stop)
+    return shared_grid(stop, seed)
 
 
 def waking(time, ref, tau, edge=EDGE, start=0.2, ripple=0.3):

@@ -2,6 +2,7 @@
 # make_pd_cases.py
 # Writes the broken pd_*.dat and wake_*.dat cases for the posts' tests
 # ----------------------------------------------------------------------------
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +10,11 @@ import numpy as np
 import wrdata
 
 OUT  = Path(__file__).resolve().parent
+
+sys.path.insert(0, str(OUT.parents[1]))
+
+from tripler.lv_post import NODES  # noqa: E402
+
 FIN  = 9e9
 VDD  = 1.5
 EDGE = 1e-9
@@ -46,9 +52,7 @@ lines[60] = lines[60].replace("1.0000000000e-04", "1.0000000000e-0x", 1)
 wrdata.write(OUT / "wake_short.dat", wake, WAKE_NAMES, rows=slice(0, 1))
 
 # ---------------------------------------------------------------- wake, lv terminals
-LV_NAMES = ["time", "v(vcc)", "v(xdut.xbias.pcore)", "v(xdut.xbias.p3)", "v(xdut.xbias.nref)",
-            "v(xdut.xbias.ncopy)", "v(xdut.ibuf)", "v(xdut.lop)", "v(xdut.lon)", "v(xdut.iquad)",
-            "v(xdut.ct)", "v(xdut.iout)", "v(xdut.xout.e1)", "v(xdut.xout.e2)"]
+LV_NAMES = ["time"] + list(NODES.values())
 LV_LEVELS = [VDD, VDD - 0.7, 0.6, 0.55, 0.9, 0.57, 0.8, 0.8, 0.6, 0.3, 0.6, 0.4, 0.4]
 
 lv = [t] + [np.full_like(t, level) for level in LV_LEVELS]
@@ -60,6 +64,6 @@ lines[40] = lines[40].replace("9.0000000000e-01", "9.0000000000e-O1", 1)
 
 wrdata.write(OUT / "wake_lv_short.dat", lv, LV_NAMES, rows=slice(0, 1))
 
-no_ncopy = [column for name, column in zip(LV_NAMES, lv) if name != "v(xdut.xbias.ncopy)"]
+no_ncopy = [column for name, column in zip(LV_NAMES, lv) if name != NODES["ncopy"]]
 wrdata.write(OUT / "wake_lv_no_ncopy.dat", no_ncopy,
-             [name for name in LV_NAMES if name != "v(xdut.xbias.ncopy)"])
+             [name for name in LV_NAMES if name != NODES["ncopy"]])
