@@ -685,7 +685,10 @@ for 1.7 to 4.2 ns. During a wake with the input driven it reaches 1.62 V
 for under 1 ns at ff, 1.575 V, -20 C, and stays under 1.6 V at tt and at
 ss, 1.575 V, -20 C. These figures come from copies of the startup and
 wake testbenches of commit 3532b5f that also save the quad's collectors
-and emitters, on the extracted core.
+and emitters, on the extracted core. The quad's base bias is still
+settling while the doubler already drives it. The excess stands in the
+pending list (*Quad VCE over 1.6 V after a supply ramp with the input
+driven*).
 
 Some of the rows need a word on how they are read. main compares the
 third harmonic's power at the load with the strongest of the first,
@@ -1023,7 +1026,8 @@ commit 3484a84 the bias ramp's error was at most 0.00036 percent
 The tripler is not signed off. The verdict of its sign-off configuration
 is open, because of the misses and the parts not built that are listed in
 the following table, each carried in the pending list. The figures are
-from the CI run of commit 3532b5f.
+from the CI run of commit 3532b5f, but for the quad's VCE during a
+supply ramp, which comes from the copies of section 4.1.
 
 .. list-table::
    :header-rows: 1
@@ -1068,6 +1072,12 @@ from the CI run of commit 3532b5f.
        percent low at the slow and hot crossing (*Bias current flat with
        temperature at the slow corner*). The third rebuilt core gave
        -3.19 dB there but was not landed (bias_line).
+   * - quad VCE during a supply ramp, input driven
+     - 1.79 V against the kit's 1.6 V (ff, 1.575 V, -20 C; 1.65 V at tt)
+     - vce_max judges steady operation. After a 10 ns supply ramp the
+       quad's collectors swing fully while its base bias and emitters are
+       still low, for 1.7 to 4.2 ns (*Quad VCE over 1.6 V after a supply
+       ramp with the input driven*). Not mended.
    * - parts not built
      - \-
      - The quadrature output (lophase, the Q doubler and quad, the bench

@@ -129,6 +129,14 @@ netlist gains two devices and the fixed seed's draws fall on the devices
 differently: the worst HRR2 over the samples is now 29.32 dBc (33.18
 before) and the worst power 49.01 mW (49.13 before).
 
+vce_max judges steady driven operation. After a 10 ns supply ramp with
+the input already driven, the quad's VCE passes 1.6 V for 1.7 to 4.2 ns
+(1.65 V at tt, 1.79 V at ff, 1.575 V, -20 C), because its base bias is
+still settling while the doubler drives it. No row judges this; it stands
+in signoff/pending as quad_vce_ramp, not mended
+(doc/notes/quad-vce-driven-ramp.md, copies of the startup bench of
+3532b5f that save the quad's nodes).
+
 Three project rows are unmet and stand in signoff/pending, all from the
 bias core. The landed core follows the supply and is flat with
 temperature (doc/notes/bias-core-supply.md), so bias_line and bias_ptat
