@@ -439,26 +439,27 @@ cores, CPU as user and sys from `time`).
 | af9475e, comments, typical.py and pending changed | 56.3 min (3380 s) | 405 min | 1681 s, 21 of 24 | 1236 s, 4 of 6 caught | the same, with spec/values.csv of every configuration equal to that of 97ebb95 |
 | 3532b5f, lv devices held at wake, row lv_rating added | 24.1 min (1446 s) | 166 min | 657 s, 22 of 25 | 509 s, 4 of 6 caught | the same |
 | 56a967c, post code shared, lv pairs printed | 26.1 min (1567 s) | 181 min | 731 s, 22 of 25 | 587 s, 4 of 6 caught | the same, with spec/values.csv of every configuration equal to that of 3532b5f |
+| a902d45, test grid shared, quad_vce_ramp listed | 29.2 min (1754 s) | 204 min | 879 s, 22 of 25 | 598 s, 4 of 6 caught | the same, with spec/values.csv of every configuration equal to that of 3532b5f |
 
 The same work took 41.6 to 56.3 minutes and 295 to 405 CPU minutes over
-the three runs before 3532b5f, and 24.1 and 26.1 minutes (166 and 181 CPU
-minutes) in the runs of 3532b5f and 56a967c, which also read the lv
-devices in the wake bench. The CPU time fell by about half with the wall
-time. How busy the machine was in each run was not recorded, so the cause
-of the spread is not known. The 30 minute aim was met in those two runs
-and missed in the three before them, so it stays in signoff/pending
-(ci_wall_time) until the spread is understood. In every run the three open
-spec items are vbc_max, bias_line and bias_ptat, and the two faults not
-caught are the listed trap_coil_short and no_startup_device. Of the 156
-worst values per row and corner of the CI run of 0d1886d (section 2.3 of
-that commit), 6 moved in the CI run of 97ebb95: pd_current at tt,
-slow_cold and fast_hot (0.8742 to 0.8707, 0.9857 to 0.992 and 5.868 to
-5.83 uA), startup and startup_margin at fast_hot (0.856 to 0.855 percent)
-and wake at fast_hot (0.307 to 0.302 percent). The moves from 97ebb95 to
-3532b5f, whose circuit differs, are given in section 2.0. spec/values.csv
-of every configuration of the run of 3532b5f, sample by sample, is kept in
-doc/records/ci-3532b5f/ for the next comparison. Most of the CPU is the
-114 chain runs.
+the three runs before 3532b5f, and 24.1, 26.1 and 29.2 minutes (166, 181
+and 204 CPU minutes) in the runs of 3532b5f, 56a967c and a902d45, which
+also read the lv devices in the wake bench. The CPU time fell by about
+half with the wall time. How busy the machine was in each run was not
+recorded, so the cause of the spread is not known. The 30 minute aim was
+met in those three runs and missed in the three before them, so it stays
+in signoff/pending (ci_wall_time) until the spread is understood. In every
+run the three open spec items are vbc_max, bias_line and bias_ptat, and
+the two faults not caught are the listed trap_coil_short and
+no_startup_device. Of the 156 worst values per row and corner of the CI
+run of 0d1886d (section 2.3 of that commit), 6 moved in the CI run of
+97ebb95: pd_current at tt, slow_cold and fast_hot (0.8742 to 0.8707,
+0.9857 to 0.992 and 5.868 to 5.83 uA), startup and startup_margin at
+fast_hot (0.856 to 0.855 percent) and wake at fast_hot (0.307 to 0.302
+percent). The moves from 97ebb95 to 3532b5f, whose circuit differs, are
+given in section 2.0. spec/values.csv of every configuration of the run of
+3532b5f, sample by sample, is kept in doc/records/ci-3532b5f/ for the next
+comparison. Most of the CPU is the 114 chain runs.
 
 The planted faults are listed below. Each is a patch applied to a copy of
 the project and rebuilt there.
