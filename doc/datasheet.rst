@@ -677,9 +677,12 @@ startup and wake at slow_cold, vce_max and vbc_max at fast_hot with -20 C
 and 9.5 GHz, pd_current and lv_rating at fast_hot, and quiet at fast_hot
 on the kick into the bias core.
 
-vce_max is judged in steady driven operation. During a supply ramp with
-the input already driven, the quad's VCE exceeds 1.6 V for a few
-nanoseconds: after the 10 ns ramp it reaches 1.65 V at tt, 1.74 V at ss,
+vce_max is judged in steady driven operation. During a supply ramp or a
+wake with the input already driven, the VCE of the quad and of the
+doubler pair exceeds 1.6 V for a few nanoseconds, the doubler pair's by
+more than the quad's at the fast corners, because the boost into ibuf
+drives the followers fully while the doubler runs boosted. After the
+10 ns ramp the quad's VCE reaches 1.65 V at tt, 1.74 V at ss,
 1.575 V, -20 C and 1.79 V at ff, 1.575 V, -20 C, with peaks over 1.6 V
 for 1.7 to 4.2 ns. During a wake with the input driven it reaches 1.62 V
 for under 1 ns at ff, 1.575 V, -20 C, and stays under 1.6 V at tt and at
@@ -1027,7 +1030,7 @@ The tripler is not signed off. The verdict of its sign-off configuration
 is open, because of the misses and the parts not built that are listed in
 the following table, each carried in the pending list. The figures are
 from the CI run of commit 3532b5f, but for the quad's VCE during a
-supply ramp, which comes from the copies of section 4.1.
+supply ramp or a wake, which comes from the copies of section 4.1.
 
 .. list-table::
    :header-rows: 1
@@ -1072,12 +1075,15 @@ supply ramp, which comes from the copies of section 4.1.
        percent low at the slow and hot crossing (*Bias current flat with
        temperature at the slow corner*). The third rebuilt core gave
        -3.19 dB there but was not landed (bias_line).
-   * - quad VCE during a supply ramp, input driven
-     - 1.79 V against the kit's 1.6 V (ff, 1.575 V, -20 C; 1.65 V at tt)
+   * - quad and doubler VCE during a supply ramp or a wake, input driven
+     - 1.79 V on the quad against the kit's 1.6 V (ff, 1.575 V, -20 C;
+       1.65 V at tt); the doubler pair exceeds 1.6 V there too, by more
+       than the quad at the fast corners
      - vce_max judges steady operation. After a 10 ns supply ramp the
        quad's collectors swing fully while its base bias and emitters are
        still low, for 1.7 to 4.2 ns (*Quad VCE over 1.6 V after a supply
-       ramp with the input driven*). Not mended.
+       ramp with the input driven*). The boost into ibuf drives the
+       followers fully while the doubler runs boosted. Not mended.
    * - parts not built
      - \-
      - The quadrature output (lophase, the Q doubler and quad, the bench

@@ -663,3 +663,9 @@ table.
      - moderate
      - Texts follow the landed circuit.
      - README section 1; datasheet sections 1, 3.2, 4.1, 8, 9.1.
+   * - 46
+     - The ramp and wake VCE statement named the quad alone; the doubler
+       pair also exceeds 1.6 V.
+     - moderate
+     - Texts name both pairs.
+     - README section 2.0; datasheet 4.1, 9.1; pending quad_vce_ramp.

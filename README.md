@@ -129,11 +129,15 @@ netlist gains two devices and the fixed seed's draws fall on the devices
 differently: the worst HRR2 over the samples is now 29.32 dBc (33.18
 before) and the worst power 49.01 mW (49.13 before).
 
-vce_max judges steady driven operation. After a 10 ns supply ramp with
-the input already driven, the quad's VCE passes 1.6 V for 1.7 to 4.2 ns
-(1.65 V at tt, 1.79 V at ff, 1.575 V, -20 C), because its base bias is
-still settling while the doubler drives it. No row judges this; it stands
-in signoff/pending as quad_vce_ramp, not mended
+vce_max judges steady driven operation. During a supply ramp or a wake
+with the input already driven, the VCE of the quad and of the doubler
+pair passes 1.6 V for a few nanoseconds, the doubler pair's by more than
+the quad's at the fast corners, because the boost into ibuf drives the
+followers fully while the doubler runs boosted. After a 10 ns supply
+ramp the quad's VCE passes 1.6 V for 1.7 to 4.2 ns (1.65 V at tt,
+1.79 V at ff, 1.575 V, -20 C), because its base bias is still settling
+while the doubler drives it. No row judges this; it stands in
+signoff/pending as quad_vce_ramp, not mended
 (doc/notes/quad-vce-driven-ramp.md, copies of the startup bench of
 3532b5f that save the quad's nodes).
 

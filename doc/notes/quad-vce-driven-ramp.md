@@ -34,8 +34,12 @@ full collector swing.
 ## Status
 
 Not mended. No row judges VCE while the supply ramps, and the datasheet
-(section 4.1) says beside vce_max that the quad exceeds 1.6 V for a few
-nanoseconds during a supply ramp with the input already driven. The item
+(section 4.1) says beside vce_max that the quad and the doubler pair
+exceed 1.6 V for a few nanoseconds during a supply ramp or a wake with
+the input already driven, the doubler pair by more than the quad at the
+fast corners, because the boost into ibuf drives the followers fully
+while the doubler runs boosted. The copies above saved only the quad's
+nodes, so this note gives no figure for the doubler pair. The item
 stands in signoff/pending (quad_vce_ramp). A mend needs the quad's base
 bias to come up with the supply, or the doubler's drive held back until
 it has, checked against startup, wake and the chain rows.
