@@ -36,6 +36,11 @@ def grid(seed=6):
     return shared_grid(STOP, seed)
 
 
+def terminal_pairs(got, device):
+    """VDS, VGS and VGD printed for one device, in that order."""
+    return tuple(got[f"lv_{device}_{pair}_v"] for pair in lv_post.PAIRS)
+
+
 def pulse(time, base, peak, start=2.4e-9, width=0.6e-9):
     """base with a trapezoid to peak, flat over the middle third of the width."""
     middle = start + width / 2
@@ -81,22 +86,17 @@ def test_each_terminal_pair_is_printed_on_its_own(tmp_path):
     # MN_copy: drain ncopy 0.9 V, gate nref 0.55 V, source gnd
     runs(tmp_path)
     got = figures(lv_post.post(tmp_path))
-    assert got["lv_bias_mn_copy_vds_v"] == pytest.approx(0.9, abs=1e-4)
-    assert got["lv_bias_mn_copy_vgs_v"] == pytest.approx(0.55, abs=1e-4)
-    assert got["lv_bias_mn_copy_vgd_v"] == pytest.approx(0.35, abs=1e-4)
+    assert terminal_pairs(got, "bias_mn_copy") == pytest.approx((0.9, 0.55, 0.35), abs=1e-4)
     # Msp: drain lop 0.8 V, gate ibuf 0.57 V
-    assert got["lv_inbuf_msp_vds_v"] == pytest.approx(0.8, abs=1e-4)
-    assert got["lv_inbuf_msp_vgs_v"] == pytest.approx(0.57, abs=1e-4)
-    assert got["lv_inbuf_msp_vgd_v"] == pytest.approx(0.23, abs=1e-4)
+    assert terminal_pairs(got, "inbuf_msp") == pytest.approx((0.8, 0.57, 0.23), abs=1e-4)
 
 
 def test_gate_pulse_moves_vgs_and_vgd_only(tmp_path):
-    # nref lifted to 1.2 V: MN_copy's VGS 1.2 V, VGD 0.3 V, VDS stays 0.9 V
+    # nref lifted to 1.2 V: MN_copy's VGS 1.2 V and VDS stays 0.9 V; VGD is
+    # 0.3 V in the pulse, so its largest stays the quiet 0.35 V
     runs(tmp_path, on={"nref": lambda t: pulse(t, 0.55, 1.2)})
     got = figures(lv_post.post(tmp_path))
-    assert got["lv_bias_mn_copy_vds_v"] == pytest.approx(0.9, abs=1e-4)
-    assert got["lv_bias_mn_copy_vgs_v"] == pytest.approx(1.2, abs=1e-4)
-    assert got["lv_bias_mn_copy_vgd_v"] == pytest.approx(0.35, abs=1e-4)
+    assert terminal_pairs(got, "bias_mn_copy") == pytest.approx((0.9, 1.2, 0.35), abs=1e-4)
     assert got["lv_bias_mn_copy_v"] == pytest.approx(1.2, abs=1e-4)
 
 
