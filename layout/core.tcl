@@ -451,14 +451,16 @@ via_stack 1 2 -10.2 [expr {$strap + 0.2}] -9.6 [expr {$strap + 0.8}]
 rect m2 -10.2 [expr {$strap + 0.2}] -9.6 -12.6
 rect m2 -10.2 -13.2 -6.8 -12.6
 
-# ground bar and its substrate tie, and ground up both sides to the row
+# ground bar and its substrate tie, and ground up both sides to the row;
+# each side joins its end ring over the ring's full height, because a slit
+# beside the 0.6 um side would need 0.22 um (M1.e)
 rect m1  -17.7 -19.9   17.7 -19.3
 rect psd -17.7 -19.85  17.7 -19.35
 rect psc -17.5 -19.75  17.5 -19.45
 rect m1  -17.7 -19.9  -17.1  3.58
 rect m1   17.1 -19.9   17.7 21.2
-rect m1  -17.7 -1.0 [expr {-1.5 * $pitch - 3.575}] 1.0
-rect m1  [expr {1.5 * $pitch + 3.575}] -1.0 17.7 1.0
+rect m1  -17.7 -3.13 [expr {-1.5 * $pitch - 3.575}] 3.58
+rect m1  [expr {1.5 * $pitch + 3.575}] -3.13 17.7 3.58
 
 # ---------------------------------------------------------------- load, tuning and trap
 set load_y     11.0
