@@ -6,9 +6,10 @@ A run of the kit's rule M1.e that counts the space inside one polygon
 (a notch) found four places in the quad layout, at (-17, -2.065),
 (17, -2.065), (-17, 2.29) and (17, 2.29): Metal1 spaced 0.2 um beside a
 line wider than 0.3 um over a run of more than 1.0 um, where 0.22 um is
-the least. The kit's KLayout deck, as the sign-off runs it, reports no
-M1.e there, because it measures that space only between separate shapes,
-and these four lie within the one merged ground polygon.
+the least. Neither the sign-off's drc check nor the kit's run_drc.py
+with its full rule set reports M1.e there: the deck's M1.e measures that
+space only between separate shapes, and these four lie within the one
+merged ground polygon.
 
 ## Cause
 
@@ -22,5 +23,7 @@ served nothing.
 
 The piece that joins each strip to its end ring spans the ring's full
 height, from -3.13 to 3.58 um, so that no slit remains. The same check
-counting notches finds no M1.e in the quad or the doubler, and the kit's
-deck with all its rules still reports no error in the quad.
+counting notches finds no M1.e in the quad or the doubler, nor, run on
+Metal2 to Metal5 with Mn.e and on every metal with M1.f and Mn.f, any
+other such space; the kit's deck with all its rules still reports no
+error in the quad.
